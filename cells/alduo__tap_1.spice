@@ -1,0 +1,2 @@
+.subckt alduo__tap_1 VGND VPWR
+.ends alduo__tap_1

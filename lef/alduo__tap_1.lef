@@ -1,0 +1,35 @@
+MACRO alduo__tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN alduo__tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE alduo_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.480 0.460 0.480 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.960 0.460 5.920 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.145 0.495 0.315 0.825 ;
+      RECT 0.145 3.175 0.315 4.525 ;
+      RECT 0.145 -0.085 0.315 1.000 ;
+      RECT 0.145 3.000 0.315 5.525 ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.145 5.355 0.315 5.525 ;
+  END
+END alduo__tap_1

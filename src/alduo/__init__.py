@@ -1,0 +1,1 @@
+"""alduo: dual-rail CPL arithmetic cells for SKY130."""

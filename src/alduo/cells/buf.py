@@ -1,0 +1,34 @@
+"""Two-stage buffer that drives the Booth select lines across a row."""
+
+from ..circuit import Circuit, PREFIX
+from ..layout import CellLayout
+
+DRIVES = (8,)
+FUNCTION = {"X": "A"}
+LEGAL = None
+
+STAGES = {8: {"in": (2, 0.9, 1.4), "out": (6, 0.9, 1.4), "sites": 10}}
+
+
+def circuit(drive, sizing):
+    c = Circuit(f"{PREFIX}buf_{drive}", ["A"], ["X"])
+    fin, wn_in, wp_in = STAGES[drive]["in"]
+    fout, wn_out, wp_out = STAGES[drive]["out"]
+    c.add("MN1", "nfet_01v8", wn_in, 0.15, d="XB", g="A", s="VGND", fingers=fin)
+    c.add("MP1", "pfet_01v8", wp_in, 0.15, d="XB", g="A", s="VPWR", fingers=fin)
+    c.add("MN2", "nfet_01v8", wn_out, 0.15, d="X", g="XB", s="VGND", fingers=fout)
+    c.add("MP2", "pfet_01v8", wp_out, 0.15, d="X", g="XB", s="VPWR", fingers=fout)
+    c.restored = ["XB"]
+    return c
+
+
+def layout(c, backend):
+    drive = int(c.name.rsplit("_", 1)[1])
+    lay = CellLayout(c.name, STAGES[drive]["sites"], backend)
+    for name, band, col in (("MN1", "n", 2), ("MP1", "p", 2), ("MN2", "n", 6), ("MP2", "p", 6)):
+        dev = c.device(name)
+        lay.fet(name, dev.model, dev.w, dev.l, dev.fingers, band, col, dev.d, dev.g, dev.s)
+    lay.pin("A", (1, 6))
+    lay.pin("X", (19, 6), "OUTPUT")
+    lay.draw()
+    return lay
