@@ -1,0 +1,43 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+ALDUO := $(VENV)/bin/alduo
+STAGE := scripts/stage
+SIGNOFF := signoff run signoff/alduo.toml
+GDSTK := -D backend=gdstk -D out=build/gdstk
+
+.PHONY: lib test unit cells extract install signoff signoff-gdstk clean
+
+lib: cells extract
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[pdkmaster,test]"
+	touch $@
+
+install: $(VENV)/.installed
+
+build:
+	mkdir -p build
+
+cells: install | build
+	$(STAGE) cells-pdkmaster env ALDUO_BACKEND=pdkmaster $(ALDUO) cells -o build
+	$(STAGE) cells-gdstk env ALDUO_BACKEND=gdstk $(ALDUO) cells -o build/gdstk
+
+extract: cells
+	$(STAGE) extract signoff extract signoff/alduo.toml
+
+unit: install | build
+	$(STAGE) pytest $(PYTHON) -m pytest -q tests
+
+signoff-gdstk: cells
+	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef
+
+signoff: lib
+	$(STAGE) signoff bash -o pipefail -c '$(SIGNOFF) | tee build/signoff.txt'
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: unit signoff-gdstk signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+The library follows the plan in the shared architecture note. Two reviews of that plan found the
+faults below. The first table holds the twelve findings of the shared design review, the second
+the six cases of the second review (issue 5). Each row names the test or run that covers it, or,
+where the part is not built yet, the issue or stage that will, and the matching row of
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run that covers it
+   * - 1
+     - high
+     - A spread row without ``samples`` loads the plain model section, so every instance is the same and a cell whose mismatch skew breaks the bound passes.
+     - Every spread and hold row has ``samples = 2`` over decks of 50 instances and takes the mean of ``ok_share``. The locked limits file already holds these rows. The post script must fail when the instances' delays spread by less than 0.1 ps.
+     - Not built yet: the spread benches come with the issue that builds them (pending ``alduo:spec:*``, ``brief:study:spread``). Its post-script test must run a deck without mismatch and fail.
+   * - 2
+     - high
+     - Inner pass-tree nodes of a CPL adder sit near VDD - Vtn, so a restore level on every node would fail fa_sd_1 and fa_dd_1.
+     - The restore level applies to restored nodes only. Each circuit lists them (``Circuit.restored``) and its inner pass nodes (``Circuit.pass_nodes``).
+     - ``tests/test_cells.py::test_restored_nodes_drive_gates`` for cplxor2_dd_1. The adders' lists come with issue 3, and the bench-side test with the spread benches.
+   * - 3
+     - high
+     - CI time: spread rows scaled by transistor and event count exceed the plan.
+     - 50-instance decks, one rise and fall a input, adaptive time step, and stage times printed by ``.ci/run``.
+     - ``.ci/run`` prints every stage's time. The spread stage is not built yet.
+   * - 4
+     - high
+     - Characterising fa_dd_1 in every side state over the full grid costs about 18 CPU minutes a corner.
+     - Side states at one grid point, the full grid in the slowest one, one deck a transition point.
+     - Not built yet: the measured fa_dd_1 characterisation time comes with the characterisation issue (``brief:view:liberty``).
+   * - 5
+     - medium
+     - Restore and skew as two rows pass with 99 and 99 good instances while only 98 do both, and an instance with no crossing can drop out.
+     - One joint figure, ``ok_share``, in which a missing crossing is a miss.
+     - Not built yet: post-script tests (98 of 100 fails, no crossing is a miss, unequal values in both orders) come with the spread benches.
+   * - 6
+     - medium
+     - With w as total width, ``FingeredFet('nfet_01v8', w=1.0, l=0.15, fingers=4)`` gives 0.25 um fingers, which no model bins.
+     - w is the width of each finger. Fingers under 0.42 um, lengths under 0.15 um, zero fingers and unknown models are refused before anything is drawn.
+     - ``tests/test_prims.py``: ``test_user_call_gives_four_fingers_of_one_micron`` (both back-ends), ``test_invalid_parameters_are_refused`` (w 0.41, l 0.14, fingers 0, ``nokit_fet``), ``test_least_sizes_are_accepted``, ``test_refusal_comes_before_any_back_end_is_loaded``.
+   * - 7
+     - medium
+     - Cells built through the gdstk fall back are never judged, and an explicit back-end that fails could fall back silently.
+     - An explicit ``ALDUO_BACKEND`` never falls back. CI builds every cell on both back-ends and runs signoff's drc, abutment, lvs and lef on the gdstk build.
+     - ``tests/test_prims.py``: ``test_explicit_back_end_that_cannot_load_is_an_error``, ``test_unknown_explicit_back_end_is_an_error``, ``test_fall_back_is_printed``. CI stage ``signoff-gdstk`` (``make signoff-gdstk``). ``tests/test_cells.py::test_both_back_ends_give_the_same_abstracts``.
+   * - 8
+     - medium
+     - The only planned block needed every row cell, so the central cells could not be routed first.
+     - A first proof block, ``alduo_csa4``, of the central cells alone.
+     - Not built yet: it needs fa_sd_1 and fa_dd_1 (issue 3, then ``brief:block:alduo_csa4``).
+   * - 9
+     - medium
+     - Timed Verilog written at cell time could carry stale delays through ``rebuilt``.
+     - ``alduo cell`` writes a functional model only. Timed models come from the Liberty in ``build/lib`` after characterisation.
+     - ``cells/*.v`` are functional today. The specify-delay test comes with characterisation (``brief:view:timed-verilog``).
+   * - 10
+     - medium
+     - One cpland2_dd_1 cannot form PL or M, which depend on three Booth bits.
+     - One cplxor2_dd_1 and four cpland2_dd_1 in two levels an encoder, two for digit 0.
+     - Not built yet: the 8-code encoder test and the 4096-pair check come with the generator (``brief:block:mult-generator``).
+   * - 11
+     - low
+     - 16 row cells give 1,024 ordered abutment pairs, over the 500 of an ordinary run.
+     - The full set runs with ``signoff run --release`` before a release.
+     - Not run yet: three cells give 9 pairs today, all inside the ordinary run.
+   * - 12
+     - low
+     - Comparing sigma of 100 array instances with 30 runs within 30% fails a correct method about 5% of the time.
+     - Within a factor of 1.5 in sigma and 10% in mean.
+     - Not built yet: comes with the spread study (``brief:study:spread``).
+
+Second review
+-------------
+
+The cases were found by reading the plan. The status column gives what was done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 50
+
+   * - #
+     - case
+     - status
+     - what covers it
+   * - R2-1
+     - A dual-rail input whose rails arrive 100 ps apart leaves the cell with more than 100 ps of rail skew, so a chain breaks the bound.
+     - still open, listed
+     - Schematic runs of cplxor2_dd_1 in ``studies/issue5`` (doc/issue5-cases.md). The spread bench must skew every input pair with each rail leading in turn (``brief:case:input-skew``).
+   * - R2-2
+     - Functional models that read only true rails let a generator that wires a complement pin to the true net pass every check.
+     - fixed in the models, generator test listed
+     - Each dual-rail model drives x on every output unless every input pair is complementary. ``tests/test_cells.py::test_miswired_complement_gives_x``. The generator's own miswired-pin test waits for the generator (``brief:case:miswired-complement``).
+   * - R2-3
+     - The spread event list can miss the carry output and th22_1's fall.
+     - not built yet, listed
+     - ``brief:case:spread-events``.
+   * - R2-4
+     - Place and route can buffer one rail of a pair and break the skew bound unseen.
+     - not built yet, listed
+     - ``brief:case:routed-skew``.
+   * - R2-5
+     - fa_sd_1's single-rail inputs escape the slow-edge run.
+     - not built yet, listed
+     - ``brief:case:single-rail-slew``.
+   * - R2-6
+     - The kit comparison leaves out energy that CPL inputs deliver.
+     - not built yet, listed
+     - Schematic energy split of cplxor2_dd_1 in ``studies/issue5``. ``brief:case:input-energy``.
