@@ -28,7 +28,7 @@ First review
      - high
      - Inner pass-tree nodes of a CPL adder sit near VDD - Vtn, so a restore level on every node would fail fa_sd_1 and fa_dd_1.
      - The restore level applies to restored nodes only. Each circuit lists them (``Circuit.restored``) and its inner pass nodes (``Circuit.pass_nodes``).
-     - ``tests/test_cells.py::test_restored_nodes_drive_gates`` for cplxor2_dd_1. The adders' lists come with issue 3, and the bench-side test with the spread benches.
+     - ``tests/test_cells.py::test_restored_nodes_drive_gates`` for every cell; the lists are in doc/bench-plan.md. The bench-side test comes with the spread benches.
    * - 3
      - high
      - CI time: spread rows scaled by transistor and event count exceed the plan.
@@ -58,7 +58,7 @@ First review
      - medium
      - The only planned block needed every row cell, so the central cells could not be routed first.
      - A first proof block, ``alduo_csa4``, of the central cells alone.
-     - Not built yet: it needs fa_sd_1 and fa_dd_1 (issue 3, then ``brief:block:alduo_csa4``).
+     - Not built yet: the central cells are drawn, the block is not (``brief:block:alduo_csa4``).
    * - 9
      - medium
      - Timed Verilog written at cell time could carry stale delays through ``rebuilt``.
@@ -95,8 +95,8 @@ The cases were found by reading the plan. The status column gives what was done 
      - what covers it
    * - R2-1
      - A dual-rail input whose rails arrive 100 ps apart leaves the cell with more than 100 ps of rail skew, so a chain breaks the bound.
-     - still open, listed
-     - Schematic runs of cplxor2_dd_1 in ``studies/issue5`` (doc/issue5-cases.md). The spread bench must skew every input pair with each rail leading in turn (``brief:case:input-skew``).
+     - wrong for cplxor2_dd_1 as run, listed for the rest
+     - Schematic runs of cplxor2_dd_1 at tt and ss (``studies/issue5/run.sh``, doc/issue5-cases.md) gave at most 53 ps of output skew for 100 ps of input skew in either order, because the early rail's node waits for the late one. Mismatch, layout and the other cells are not run, so the spread bench must still skew every input pair with each rail leading in turn (``brief:case:input-skew``).
    * - R2-2
      - Functional models that read only true rails let a generator that wires a complement pin to the true net pass every check.
      - fixed in the models, generator test listed
@@ -115,5 +115,5 @@ The cases were found by reading the plan. The status column gives what was done 
      - ``brief:case:single-rail-slew``.
    * - R2-6
      - The kit comparison leaves out energy that CPL inputs deliver.
-     - not built yet, listed
-     - Schematic energy split of cplxor2_dd_1 in ``studies/issue5``. ``brief:case:input-energy``.
+     - holds, not built yet, listed
+     - A schematic run of cplxor2_dd_1 at tt (``studies/issue5/energy_tt.sp``) puts 16 to 20% of an edge's energy outside the cell's own VPWR. ``brief:case:input-energy``.

@@ -117,17 +117,13 @@ MACRO alduo__buf_8
       RECT 0.835 4.845 1.005 5.015 ;
       RECT 0.835 3.825 1.005 3.995 ;
       RECT 2.905 2.125 3.075 2.295 ;
-      RECT 0.835 1.105 1.005 1.275 ;
       RECT 2.905 3.145 3.075 3.315 ;
       RECT 0.835 4.165 1.005 4.335 ;
       RECT 2.905 2.465 3.075 2.635 ;
-      RECT 2.905 1.445 3.075 1.615 ;
       RECT 2.905 1.785 3.075 1.955 ;
       RECT 0.835 4.505 1.005 4.675 ;
       RECT 0.835 0.765 1.005 0.935 ;
       RECT 2.905 2.805 3.075 2.975 ;
-      RECT 2.905 1.445 3.075 1.955 ;
-      RECT 0.835 0.765 1.005 1.275 ;
       RECT 2.905 2.805 3.075 3.315 ;
       RECT 2.905 2.465 3.075 2.975 ;
       RECT 2.905 2.125 3.075 2.635 ;
@@ -140,7 +136,6 @@ MACRO alduo__buf_8
       RECT 1.065 1.785 1.235 2.295 ;
       RECT 1.065 2.805 1.235 3.315 ;
       RECT 1.065 2.465 1.235 2.975 ;
-      RECT 4.055 0.425 4.225 0.595 ;
       RECT 2.215 0.765 2.385 0.935 ;
       RECT 0.375 0.425 0.545 0.595 ;
       RECT 1.295 0.425 1.465 0.595 ;
@@ -154,7 +149,6 @@ MACRO alduo__buf_8
       RECT 1.295 0.425 1.465 0.935 ;
       RECT 2.215 0.425 2.385 0.935 ;
       RECT 3.135 0.425 3.305 0.935 ;
-      RECT 4.055 0.425 4.225 0.935 ;
       RECT 1.295 4.845 1.465 5.015 ;
       RECT 1.295 3.825 1.465 3.995 ;
       RECT 4.055 4.505 4.225 4.675 ;
@@ -178,7 +172,6 @@ MACRO alduo__buf_8
       RECT 1.065 2.125 1.235 2.635 ;
       RECT 1.985 2.125 2.155 2.635 ;
       RECT 2.905 2.035 3.075 2.125 ;
-      RECT 2.905 1.615 3.075 1.705 ;
       RECT 2.905 2.975 3.075 3.065 ;
       RECT 1.755 3.655 1.925 3.665 ;
       RECT 1.925 2.465 1.985 2.635 ;
@@ -234,22 +227,25 @@ MACRO alduo__buf_8
       RECT 2.000 1.120 2.140 1.260 ;
       RECT 2.000 3.160 2.140 3.300 ;
       RECT 2.230 1.120 2.370 1.260 ;
-      RECT 2.460 1.120 2.600 1.260 ;
       RECT 2.230 3.160 2.370 3.300 ;
+      RECT 2.460 1.120 2.600 1.260 ;
+      RECT 2.920 1.800 3.060 1.940 ;
+      RECT 0.850 0.780 0.990 0.920 ;
       RECT 2.690 1.120 2.830 1.260 ;
       RECT 2.460 3.160 2.600 3.300 ;
+      RECT 1.080 0.780 1.220 0.920 ;
       RECT 2.690 3.160 2.830 3.300 ;
       RECT 1.540 3.160 1.680 3.300 ;
       RECT 0.850 3.840 0.990 3.980 ;
       RECT 2.920 1.120 3.060 1.260 ;
       RECT 2.920 3.160 3.060 3.300 ;
-      RECT 0.850 1.120 0.990 1.260 ;
+      RECT 1.310 0.780 1.450 0.920 ;
       RECT 0.850 3.160 0.990 3.300 ;
-      RECT 1.080 1.120 1.220 1.260 ;
       RECT 1.770 1.120 1.910 1.260 ;
       RECT 1.080 3.160 1.220 3.300 ;
       RECT 1.540 1.120 1.680 1.260 ;
       RECT 2.920 1.460 3.060 1.600 ;
+      RECT 2.920 1.460 3.060 1.940 ;
       RECT 2.920 1.120 3.060 1.600 ;
       RECT 2.690 1.120 3.060 1.260 ;
       RECT 2.460 1.120 2.830 1.260 ;
@@ -258,8 +254,9 @@ MACRO alduo__buf_8
       RECT 1.770 1.120 2.140 1.260 ;
       RECT 1.540 1.120 1.910 1.260 ;
       RECT 1.310 1.120 1.680 1.260 ;
-      RECT 1.080 1.120 1.450 1.260 ;
-      RECT 0.850 1.120 1.220 1.260 ;
+      RECT 1.310 0.780 1.450 1.260 ;
+      RECT 1.080 0.780 1.450 0.920 ;
+      RECT 0.850 0.780 1.220 0.920 ;
       RECT 0.850 3.500 0.990 3.980 ;
       RECT 0.850 3.160 0.990 3.640 ;
       RECT 0.850 3.160 1.220 3.300 ;
@@ -271,15 +268,17 @@ MACRO alduo__buf_8
       RECT 2.230 3.160 2.600 3.300 ;
       RECT 2.460 3.160 2.830 3.300 ;
       RECT 2.690 3.160 3.060 3.300 ;
-      RECT 2.845 1.415 3.135 1.645 ;
-      RECT 0.775 1.075 1.065 1.305 ;
+      RECT 2.845 1.755 3.135 1.985 ;
+      RECT 0.775 0.735 1.065 0.965 ;
       RECT 0.775 3.795 1.065 4.025 ;
       RECT 2.845 3.115 3.135 3.345 ;
+      RECT 4.070 0.780 4.210 0.920 ;
+      RECT 4.070 0.440 4.210 0.920 ;
       RECT 0.315 0.395 0.605 0.625 ;
       RECT 1.235 0.395 1.525 0.625 ;
       RECT 2.155 0.395 2.445 0.625 ;
       RECT 3.075 0.395 3.365 0.625 ;
-      RECT 3.995 0.395 4.285 0.625 ;
+      RECT 3.995 0.735 4.285 0.965 ;
       RECT 0.315 4.815 0.605 5.045 ;
       RECT 1.235 4.815 1.525 5.045 ;
       RECT 2.155 4.815 2.445 5.045 ;
@@ -311,7 +310,6 @@ MACRO alduo__buf_8
       RECT 1.985 3.840 2.000 3.980 ;
       RECT 1.910 3.160 2.000 3.300 ;
       RECT 1.680 3.160 1.770 3.300 ;
-      RECT 1.220 1.120 1.310 1.260 ;
       RECT 1.450 1.120 1.540 1.260 ;
       RECT 1.450 3.160 1.540 3.300 ;
       RECT 1.220 3.160 1.310 3.300 ;
@@ -319,15 +317,16 @@ MACRO alduo__buf_8
       RECT 1.910 1.120 2.000 1.260 ;
       RECT 2.140 3.160 2.230 3.300 ;
       RECT 2.370 1.120 2.460 1.260 ;
-      RECT 2.600 1.120 2.690 1.260 ;
       RECT 2.370 3.160 2.460 3.300 ;
+      RECT 2.600 1.120 2.690 1.260 ;
+      RECT 0.990 0.780 1.080 0.920 ;
       RECT 2.830 1.120 2.920 1.260 ;
       RECT 2.600 3.160 2.690 3.300 ;
+      RECT 1.220 0.780 1.310 0.920 ;
+      RECT 1.065 0.780 1.080 0.920 ;
       RECT 2.830 3.160 2.920 3.300 ;
       RECT 2.830 3.160 2.845 3.300 ;
-      RECT 0.990 1.120 1.080 1.260 ;
       RECT 0.990 3.160 1.080 3.300 ;
-      RECT 1.065 1.120 1.080 1.260 ;
       RECT 1.680 1.120 1.770 1.260 ;
   END
 END alduo__buf_8

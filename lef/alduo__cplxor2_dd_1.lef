@@ -10,7 +10,7 @@ MACRO alduo__cplxor2_dd_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 2.125 0.775 2.635 ;
+        RECT 0.145 1.105 0.315 1.615 ;
     END
   END A
   PIN A_N
@@ -18,7 +18,7 @@ MACRO alduo__cplxor2_dd_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 3.145 0.775 3.655 ;
+        RECT 0.605 2.805 0.775 3.315 ;
     END
   END A_N
   PIN B
@@ -34,7 +34,7 @@ MACRO alduo__cplxor2_dd_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.445 0.775 1.955 ;
+        RECT 0.145 1.785 0.315 2.295 ;
     END
   END B_N
   PIN VGND
@@ -115,117 +115,162 @@ MACRO alduo__cplxor2_dd_1
       RECT 4.055 2.725 4.225 3.055 ;
       RECT 4.055 2.465 4.225 2.635 ;
       RECT 1.065 4.505 1.235 4.675 ;
+      RECT 3.825 2.805 3.995 2.975 ;
       RECT 1.755 2.805 1.925 2.975 ;
-      RECT 1.755 3.825 1.925 3.995 ;
-      RECT 1.065 4.165 1.235 4.335 ;
       RECT 4.055 2.125 4.225 2.295 ;
-      RECT 1.755 3.485 1.925 3.655 ;
       RECT 1.065 0.765 1.235 0.935 ;
       RECT 4.055 2.805 4.225 2.975 ;
       RECT 1.065 4.845 1.235 5.015 ;
-      RECT 1.755 3.145 1.925 3.315 ;
       RECT 1.065 0.425 1.235 0.595 ;
       RECT 1.065 4.505 1.235 5.015 ;
-      RECT 1.065 4.165 1.235 4.675 ;
-      RECT 1.755 2.805 1.925 3.315 ;
-      RECT 1.755 3.145 1.925 3.655 ;
-      RECT 1.755 3.485 1.925 3.995 ;
+      RECT 3.825 2.805 4.225 2.975 ;
       RECT 4.055 2.125 4.225 2.635 ;
       RECT 4.055 2.465 4.225 2.975 ;
       RECT 3.595 3.485 3.765 3.655 ;
+      RECT 3.365 2.805 3.535 2.975 ;
       RECT 3.595 2.465 3.765 2.635 ;
+      RECT 1.525 3.485 1.695 3.655 ;
       RECT 1.985 0.425 2.155 0.595 ;
-      RECT 2.215 4.845 2.385 5.015 ;
-      RECT 2.215 3.825 2.385 3.995 ;
+      RECT 1.985 4.505 2.155 4.675 ;
+      RECT 1.755 3.825 1.925 3.995 ;
+      RECT 3.365 2.465 3.535 2.635 ;
       RECT 3.595 2.125 3.765 2.295 ;
-      RECT 3.595 3.145 3.765 3.315 ;
+      RECT 3.365 3.485 3.535 3.655 ;
       RECT 1.295 3.485 1.465 3.655 ;
-      RECT 2.215 3.485 2.385 3.655 ;
+      RECT 1.985 4.165 2.155 4.335 ;
+      RECT 1.755 3.485 1.925 3.655 ;
       RECT 3.595 1.785 3.765 1.955 ;
-      RECT 2.215 4.505 2.385 4.675 ;
-      RECT 3.595 2.805 3.765 2.975 ;
+      RECT 3.365 3.145 3.535 3.315 ;
       RECT 1.985 0.765 2.155 0.935 ;
-      RECT 2.215 4.165 2.385 4.335 ;
+      RECT 1.985 3.825 2.155 3.995 ;
       RECT 1.985 4.845 2.155 5.015 ;
       RECT 3.595 1.445 3.765 1.615 ;
-      RECT 3.595 3.145 3.765 3.655 ;
-      RECT 3.595 2.805 3.765 3.315 ;
-      RECT 3.595 2.465 3.765 2.975 ;
+      RECT 3.365 3.485 3.765 3.655 ;
+      RECT 3.365 3.145 3.535 3.655 ;
+      RECT 3.365 2.805 3.535 3.315 ;
+      RECT 3.365 2.465 3.535 2.975 ;
+      RECT 3.365 2.465 3.765 2.635 ;
       RECT 3.595 2.125 3.765 2.635 ;
       RECT 3.595 1.785 3.765 2.295 ;
       RECT 3.595 1.445 3.765 1.955 ;
-      RECT 1.985 4.845 2.385 5.015 ;
-      RECT 2.215 4.505 2.385 5.015 ;
-      RECT 2.215 4.165 2.385 4.675 ;
-      RECT 2.215 3.825 2.385 4.335 ;
-      RECT 2.215 3.485 2.385 3.995 ;
+      RECT 1.295 3.485 1.695 3.655 ;
+      RECT 1.525 3.485 1.925 3.655 ;
+      RECT 1.985 4.505 2.155 5.015 ;
+      RECT 1.985 4.165 2.155 4.675 ;
+      RECT 1.985 3.825 2.155 4.335 ;
+      RECT 1.755 3.825 2.155 3.995 ;
+      RECT 1.755 3.485 1.925 3.995 ;
       RECT 0.145 1.105 0.315 1.275 ;
       RECT 2.445 0.425 2.615 0.595 ;
-      RECT 0.145 2.125 0.315 2.295 ;
-      RECT 2.675 2.125 2.845 2.295 ;
       RECT 0.145 4.165 0.315 4.335 ;
-      RECT 2.675 3.145 2.845 3.315 ;
-      RECT 0.605 2.125 0.775 2.295 ;
       RECT 0.145 3.145 0.315 3.315 ;
-      RECT 0.145 1.785 0.315 1.955 ;
+      RECT 0.605 2.125 0.775 2.295 ;
+      RECT 0.605 4.165 0.775 4.335 ;
+      RECT 0.375 2.465 0.545 2.635 ;
+      RECT 1.065 4.165 1.235 4.335 ;
+      RECT 1.525 4.165 1.695 4.335 ;
       RECT 2.445 1.105 2.615 1.275 ;
-      RECT 2.675 2.805 2.845 2.975 ;
       RECT 0.145 2.805 0.315 2.975 ;
       RECT 0.605 0.765 0.775 0.935 ;
       RECT 0.145 3.825 0.315 3.995 ;
       RECT 0.375 1.105 0.545 1.275 ;
-      RECT 0.375 2.125 0.545 2.295 ;
+      RECT 0.375 4.165 0.545 4.335 ;
+      RECT 0.835 4.165 1.005 4.335 ;
+      RECT 1.295 4.165 1.465 4.335 ;
       RECT 2.445 0.765 2.615 0.935 ;
-      RECT 2.675 2.465 2.845 2.635 ;
       RECT 0.145 1.445 0.315 1.615 ;
       RECT 0.605 0.425 0.775 0.595 ;
-      RECT 0.605 2.465 0.775 2.635 ;
       RECT 0.145 3.485 0.315 3.655 ;
+      RECT 0.605 2.465 0.775 2.635 ;
       RECT 0.145 2.465 0.315 2.635 ;
-      RECT 0.145 4.505 0.315 4.675 ;
       RECT 0.375 0.765 0.545 0.935 ;
-      RECT 0.375 2.125 0.775 2.295 ;
-      RECT 0.145 2.125 0.545 2.295 ;
-      RECT 0.145 1.785 0.315 2.295 ;
-      RECT 0.145 1.445 0.315 1.955 ;
-      RECT 0.145 1.105 0.315 1.615 ;
       RECT 0.145 1.105 0.545 1.275 ;
       RECT 0.375 0.765 0.545 1.275 ;
       RECT 0.375 0.765 0.775 0.935 ;
       RECT 2.445 0.765 2.615 1.275 ;
-      RECT 2.675 2.125 2.845 2.635 ;
-      RECT 2.675 2.465 2.845 2.975 ;
-      RECT 2.675 2.805 2.845 3.315 ;
-      RECT 0.145 4.165 0.315 4.675 ;
+      RECT 1.295 4.165 1.695 4.335 ;
+      RECT 1.065 4.165 1.465 4.335 ;
+      RECT 0.835 4.165 1.235 4.335 ;
+      RECT 0.605 4.165 1.005 4.335 ;
+      RECT 0.375 4.165 0.775 4.335 ;
+      RECT 0.145 4.165 0.545 4.335 ;
       RECT 0.145 3.825 0.315 4.335 ;
       RECT 0.145 3.485 0.315 3.995 ;
       RECT 0.145 3.145 0.315 3.655 ;
       RECT 0.145 2.805 0.315 3.315 ;
       RECT 0.145 2.465 0.315 2.975 ;
-      RECT 0.145 2.125 0.315 2.635 ;
+      RECT 0.145 2.465 0.545 2.635 ;
+      RECT 0.375 2.465 0.775 2.635 ;
+      RECT 0.605 2.125 0.775 2.635 ;
       RECT 1.525 0.425 1.695 0.595 ;
+      RECT 2.445 3.485 2.615 3.655 ;
+      RECT 2.445 4.505 2.615 4.675 ;
       RECT 0.605 3.145 0.775 3.315 ;
-      RECT 1.525 0.765 1.695 0.935 ;
-      RECT 0.605 3.485 0.775 3.655 ;
+      RECT 0.605 5.185 0.775 5.355 ;
+      RECT 1.065 5.185 1.235 5.355 ;
+      RECT 1.525 5.185 1.695 5.355 ;
+      RECT 2.445 3.145 2.615 3.315 ;
+      RECT 2.445 4.165 2.615 4.335 ;
       RECT 0.605 2.805 0.775 2.975 ;
-      RECT 0.605 2.805 0.775 3.315 ;
+      RECT 2.445 5.185 2.615 5.355 ;
+      RECT 0.605 4.845 0.775 5.015 ;
+      RECT 1.985 5.185 2.155 5.355 ;
+      RECT 1.525 0.765 1.695 0.935 ;
+      RECT 0.835 5.185 1.005 5.355 ;
+      RECT 1.295 5.185 1.465 5.355 ;
+      RECT 2.445 2.805 2.615 2.975 ;
+      RECT 2.445 4.845 2.615 5.015 ;
+      RECT 0.605 3.485 0.775 3.655 ;
+      RECT 2.445 3.825 2.615 3.995 ;
+      RECT 2.215 5.185 2.385 5.355 ;
+      RECT 0.605 4.505 0.775 4.675 ;
+      RECT 1.755 5.185 1.925 5.355 ;
+      RECT 0.605 3.145 0.775 3.655 ;
+      RECT 0.605 4.505 0.775 5.015 ;
+      RECT 0.605 4.845 0.775 5.355 ;
+      RECT 0.605 5.185 1.005 5.355 ;
+      RECT 0.835 5.185 1.235 5.355 ;
+      RECT 1.065 5.185 1.465 5.355 ;
+      RECT 1.295 5.185 1.695 5.355 ;
+      RECT 1.525 5.185 1.925 5.355 ;
+      RECT 1.755 5.185 2.155 5.355 ;
+      RECT 1.985 5.185 2.385 5.355 ;
+      RECT 2.215 5.185 2.615 5.355 ;
+      RECT 2.445 4.845 2.615 5.355 ;
+      RECT 2.445 4.505 2.615 5.015 ;
+      RECT 2.445 4.165 2.615 4.675 ;
+      RECT 2.445 3.825 2.615 4.335 ;
+      RECT 2.445 3.485 2.615 3.995 ;
+      RECT 2.445 3.145 2.615 3.655 ;
+      RECT 2.445 2.805 2.615 3.315 ;
       RECT 2.445 1.785 2.615 1.955 ;
+      RECT 1.985 2.125 2.155 2.295 ;
       RECT 1.525 2.125 1.695 2.295 ;
       RECT 2.445 1.445 2.615 1.615 ;
+      RECT 1.755 2.125 1.925 2.295 ;
       RECT 2.215 2.125 2.385 2.295 ;
       RECT 1.295 2.125 1.465 2.295 ;
       RECT 2.215 1.785 2.385 1.955 ;
+      RECT 1.985 2.125 2.385 2.295 ;
+      RECT 1.755 2.125 2.155 2.295 ;
+      RECT 1.525 2.125 1.925 2.295 ;
       RECT 1.295 2.125 1.695 2.295 ;
       RECT 2.215 1.785 2.615 1.955 ;
       RECT 2.215 1.785 2.385 2.295 ;
       RECT 1.525 1.445 1.695 1.615 ;
       RECT 1.755 1.445 1.925 1.615 ;
-      RECT 0.605 1.445 0.775 1.615 ;
       RECT 0.835 1.445 1.005 1.615 ;
+      RECT 0.145 2.125 0.315 2.295 ;
       RECT 1.295 1.445 1.465 1.615 ;
+      RECT 0.145 1.785 0.315 1.955 ;
+      RECT 0.375 1.785 0.545 1.955 ;
       RECT 0.605 1.785 0.775 1.955 ;
+      RECT 0.835 1.785 1.005 1.955 ;
       RECT 1.065 1.445 1.235 1.615 ;
-      RECT 0.605 1.445 1.005 1.615 ;
+      RECT 0.145 1.785 0.545 1.955 ;
+      RECT 0.375 1.785 0.775 1.955 ;
+      RECT 0.605 1.785 1.005 1.955 ;
+      RECT 0.835 1.445 1.005 1.955 ;
       RECT 1.525 1.445 1.925 1.615 ;
       RECT 1.295 1.445 1.695 1.615 ;
       RECT 1.065 1.445 1.465 1.615 ;
@@ -234,33 +279,33 @@ MACRO alduo__cplxor2_dd_1
       RECT 3.365 4.845 3.535 5.015 ;
       RECT 3.135 1.785 3.305 1.955 ;
       RECT 3.135 0.765 3.305 0.935 ;
-      RECT 3.135 2.805 3.305 2.975 ;
+      RECT 2.905 2.125 3.075 2.295 ;
       RECT 2.905 4.165 3.075 4.335 ;
-      RECT 3.135 3.825 3.305 3.995 ;
+      RECT 2.905 3.145 3.075 3.315 ;
       RECT 3.365 4.165 3.535 4.335 ;
       RECT 3.135 1.105 3.305 1.275 ;
+      RECT 2.905 2.465 3.075 2.635 ;
       RECT 3.135 2.125 3.305 2.295 ;
       RECT 3.135 4.165 3.305 4.335 ;
       RECT 3.365 0.425 3.535 0.595 ;
-      RECT 3.135 3.145 3.305 3.315 ;
+      RECT 2.905 3.485 3.075 3.655 ;
       RECT 3.365 4.505 3.535 4.675 ;
       RECT 3.365 0.765 3.535 0.935 ;
       RECT 3.135 1.445 3.305 1.615 ;
-      RECT 3.135 3.485 3.305 3.655 ;
-      RECT 3.135 2.465 3.305 2.635 ;
-      RECT 2.905 3.825 3.305 3.995 ;
-      RECT 3.135 3.485 3.305 3.995 ;
-      RECT 3.135 3.145 3.305 3.655 ;
-      RECT 3.135 2.805 3.305 3.315 ;
-      RECT 3.135 2.465 3.305 2.975 ;
-      RECT 3.135 2.125 3.305 2.635 ;
+      RECT 2.905 2.805 3.075 2.975 ;
+      RECT 2.905 3.485 3.075 3.995 ;
+      RECT 2.905 3.145 3.075 3.655 ;
+      RECT 2.905 2.805 3.075 3.315 ;
+      RECT 2.905 2.465 3.075 2.975 ;
+      RECT 2.905 2.125 3.075 2.635 ;
+      RECT 2.905 2.125 3.305 2.295 ;
       RECT 3.135 1.785 3.305 2.295 ;
       RECT 3.135 1.445 3.305 1.955 ;
       RECT 3.135 1.105 3.305 1.615 ;
       RECT 3.135 0.765 3.305 1.275 ;
       RECT 3.135 0.765 3.535 0.935 ;
       RECT 3.135 4.165 3.535 4.335 ;
-      RECT 3.135 3.825 3.305 4.335 ;
+      RECT 2.905 4.165 3.305 4.335 ;
       RECT 4.285 0.425 4.455 0.595 ;
       RECT 4.515 2.465 4.685 2.635 ;
       RECT 4.285 1.445 4.455 1.615 ;
@@ -298,9 +343,9 @@ MACRO alduo__cplxor2_dd_1
       RECT 3.825 4.165 3.995 4.335 ;
       RECT 3.825 0.765 3.995 0.935 ;
       RECT 3.825 0.425 3.995 0.595 ;
-      RECT 0.605 2.125 0.775 2.635 ;
-      RECT 0.605 1.445 0.775 1.955 ;
-      RECT 0.605 3.145 0.775 3.655 ;
+      RECT 0.145 1.105 0.315 1.615 ;
+      RECT 0.145 1.785 0.315 2.295 ;
+      RECT 0.605 2.805 0.775 3.315 ;
       RECT 2.445 1.445 2.615 1.955 ;
       RECT 2.905 3.825 3.075 4.335 ;
       RECT 4.745 2.465 4.915 2.975 ;
@@ -309,26 +354,39 @@ MACRO alduo__cplxor2_dd_1
       RECT 0.545 0.765 0.605 1.060 ;
       RECT 2.445 1.060 2.615 1.105 ;
       RECT 0.315 1.105 0.375 1.275 ;
-      RECT 0.315 2.125 0.375 2.295 ;
-      RECT 0.545 2.125 0.605 2.295 ;
+      RECT 0.315 4.165 0.375 4.335 ;
+      RECT 0.545 4.165 0.605 4.335 ;
+      RECT 0.775 4.165 0.835 4.335 ;
+      RECT 0.545 2.465 0.605 2.635 ;
+      RECT 0.315 2.465 0.375 2.635 ;
+      RECT 1.005 4.165 1.065 4.335 ;
+      RECT 1.235 4.165 1.295 4.335 ;
+      RECT 1.465 4.165 1.525 4.335 ;
       RECT 4.055 2.375 4.225 2.465 ;
-      RECT 1.755 3.055 1.925 3.145 ;
       RECT 4.055 2.635 4.225 2.725 ;
-      RECT 2.155 4.845 2.215 4.995 ;
-      RECT 2.155 4.665 2.215 4.675 ;
-      RECT 2.155 4.665 2.215 4.995 ;
+      RECT 3.995 2.805 4.055 2.975 ;
+      RECT 0.775 5.185 0.835 5.355 ;
+      RECT 1.005 5.185 1.065 5.355 ;
+      RECT 1.235 5.185 1.295 5.355 ;
+      RECT 1.465 5.185 1.525 5.355 ;
+      RECT 1.695 5.185 1.755 5.355 ;
+      RECT 2.385 5.185 2.445 5.355 ;
+      RECT 2.155 5.185 2.215 5.355 ;
+      RECT 1.925 5.185 1.985 5.355 ;
       RECT 3.595 1.695 3.765 1.785 ;
-      RECT 3.595 3.315 3.765 3.405 ;
-      RECT 2.155 4.845 2.215 5.015 ;
+      RECT 1.465 3.485 1.525 3.655 ;
+      RECT 3.535 3.485 3.595 3.655 ;
+      RECT 3.535 3.315 3.595 3.405 ;
+      RECT 3.535 3.405 3.595 3.655 ;
+      RECT 3.535 2.465 3.595 2.635 ;
+      RECT 1.695 3.485 1.755 3.655 ;
+      RECT 1.925 3.825 1.985 3.995 ;
       RECT 3.305 0.765 3.365 0.935 ;
       RECT 3.305 1.060 3.365 1.105 ;
       RECT 3.305 0.765 3.365 1.060 ;
-      RECT 3.305 3.995 3.365 4.035 ;
       RECT 3.305 4.165 3.365 4.335 ;
-      RECT 3.305 4.035 3.365 4.335 ;
-      RECT 3.075 3.825 3.135 3.995 ;
+      RECT 3.075 2.125 3.135 2.295 ;
       RECT 3.075 4.165 3.135 4.335 ;
-      RECT 3.075 3.825 3.135 4.335 ;
       RECT 4.285 1.060 4.455 1.105 ;
       RECT 4.455 3.995 4.515 4.035 ;
       RECT 4.455 4.165 4.515 4.335 ;
@@ -337,95 +395,86 @@ MACRO alduo__cplxor2_dd_1
       RECT 4.455 1.445 4.515 1.615 ;
       RECT 4.685 2.805 4.745 2.975 ;
       RECT 4.685 2.465 4.745 2.975 ;
-      RECT 0.775 1.445 0.835 1.615 ;
       RECT 0.775 1.695 0.835 1.785 ;
+      RECT 0.835 1.695 1.005 1.785 ;
       RECT 1.005 1.445 1.065 1.615 ;
-      RECT 0.775 1.445 0.835 1.695 ;
       RECT 1.695 1.445 1.755 1.615 ;
       RECT 1.465 1.445 1.525 1.615 ;
       RECT 1.235 1.445 1.295 1.615 ;
+      RECT 0.315 1.785 0.375 1.955 ;
+      RECT 0.545 1.785 0.605 1.955 ;
+      RECT 0.775 1.785 0.835 1.955 ;
       RECT 1.465 2.125 1.525 2.295 ;
       RECT 2.385 1.955 2.445 2.045 ;
+      RECT 2.155 2.125 2.215 2.295 ;
       RECT 2.215 1.955 2.385 2.045 ;
       RECT 2.385 1.785 2.445 1.955 ;
+      RECT 1.925 2.125 1.985 2.295 ;
+      RECT 1.695 2.125 1.755 2.295 ;
     LAYER met1 ;
-      RECT 0.160 3.500 0.300 3.640 ;
-      RECT 3.150 2.480 3.290 2.620 ;
-      RECT 3.610 2.480 3.750 2.620 ;
-      RECT 2.000 2.820 2.140 2.960 ;
-      RECT 0.390 0.780 0.530 0.920 ;
-      RECT 0.390 3.840 0.530 3.980 ;
-      RECT 0.850 0.780 0.990 0.920 ;
-      RECT 0.850 3.840 0.990 3.980 ;
-      RECT 4.070 2.480 4.210 2.620 ;
+      RECT 1.080 1.460 1.220 1.600 ;
+      RECT 1.310 3.160 1.450 3.300 ;
+      RECT 1.080 2.480 1.220 2.620 ;
+      RECT 1.080 4.520 1.220 4.660 ;
+      RECT 1.080 3.500 1.220 3.640 ;
+      RECT 1.540 2.480 1.680 2.620 ;
+      RECT 2.230 3.160 2.370 3.300 ;
+      RECT 2.690 3.160 2.830 3.300 ;
+      RECT 3.840 2.820 3.980 2.960 ;
       RECT 1.770 2.820 1.910 2.960 ;
-      RECT 1.770 3.840 1.910 3.980 ;
-      RECT 0.160 1.120 0.300 1.260 ;
-      RECT 0.160 3.160 0.300 3.300 ;
-      RECT 2.460 2.480 2.600 2.620 ;
-      RECT 0.160 2.140 0.300 2.280 ;
-      RECT 1.310 3.840 1.450 3.980 ;
-      RECT 3.380 2.480 3.520 2.620 ;
+      RECT 3.150 3.160 3.290 3.300 ;
+      RECT 1.080 2.140 1.220 2.280 ;
+      RECT 1.080 1.120 1.220 1.260 ;
+      RECT 1.080 3.160 1.220 3.300 ;
+      RECT 3.610 3.160 3.750 3.300 ;
       RECT 1.080 4.180 1.220 4.320 ;
-      RECT 2.920 2.480 3.060 2.620 ;
-      RECT 2.230 2.820 2.370 2.960 ;
-      RECT 0.620 0.780 0.760 0.920 ;
-      RECT 0.620 3.840 0.760 3.980 ;
-      RECT 3.840 2.480 3.980 2.620 ;
-      RECT 0.160 0.780 0.300 0.920 ;
-      RECT 0.160 1.800 0.300 1.940 ;
-      RECT 0.160 3.840 0.300 3.980 ;
-      RECT 0.160 2.820 0.300 2.960 ;
+      RECT 1.540 3.160 1.680 3.300 ;
+      RECT 2.000 3.160 2.140 3.300 ;
+      RECT 2.460 3.160 2.600 3.300 ;
       RECT 1.080 0.780 1.220 0.920 ;
+      RECT 1.310 2.480 1.450 2.620 ;
+      RECT 1.080 1.800 1.220 1.940 ;
+      RECT 1.540 2.820 1.680 2.960 ;
       RECT 1.080 3.840 1.220 3.980 ;
-      RECT 1.540 3.840 1.680 3.980 ;
-      RECT 2.690 2.480 2.830 2.620 ;
-      RECT 0.160 1.460 0.300 1.600 ;
-      RECT 2.460 2.820 2.600 2.960 ;
-      RECT 0.160 2.480 0.300 2.620 ;
+      RECT 3.380 3.160 3.520 3.300 ;
+      RECT 2.920 3.160 3.060 3.300 ;
+      RECT 3.840 3.160 3.980 3.300 ;
+      RECT 1.770 3.160 1.910 3.300 ;
+      RECT 1.540 2.820 1.910 2.960 ;
+      RECT 1.540 2.480 1.680 2.960 ;
+      RECT 1.310 2.480 1.680 2.620 ;
+      RECT 1.080 2.480 1.450 2.620 ;
+      RECT 1.080 2.140 1.220 2.620 ;
+      RECT 1.080 1.800 1.220 2.280 ;
+      RECT 1.080 1.460 1.220 1.940 ;
+      RECT 1.080 1.120 1.220 1.600 ;
+      RECT 1.080 0.780 1.220 1.260 ;
+      RECT 1.080 4.180 1.220 4.660 ;
       RECT 1.080 3.840 1.220 4.320 ;
-      RECT 0.850 3.840 1.220 3.980 ;
-      RECT 0.620 3.840 0.990 3.980 ;
-      RECT 0.390 3.840 0.760 3.980 ;
-      RECT 0.160 3.840 0.530 3.980 ;
-      RECT 0.160 3.500 0.300 3.980 ;
-      RECT 0.160 3.160 0.300 3.640 ;
-      RECT 0.160 2.820 0.300 3.300 ;
-      RECT 0.160 2.480 0.300 2.960 ;
-      RECT 0.160 2.140 0.300 2.620 ;
-      RECT 0.160 1.800 0.300 2.280 ;
-      RECT 0.160 1.460 0.300 1.940 ;
-      RECT 0.160 1.120 0.300 1.600 ;
-      RECT 0.160 0.780 0.300 1.260 ;
-      RECT 0.160 0.780 0.530 0.920 ;
-      RECT 0.390 0.780 0.760 0.920 ;
-      RECT 0.620 0.780 0.990 0.920 ;
-      RECT 0.850 0.780 1.220 0.920 ;
-      RECT 1.540 3.840 1.910 3.980 ;
-      RECT 1.310 3.840 1.680 3.980 ;
-      RECT 1.080 3.840 1.450 3.980 ;
-      RECT 3.840 2.480 4.210 2.620 ;
-      RECT 3.610 2.480 3.980 2.620 ;
-      RECT 3.380 2.480 3.750 2.620 ;
-      RECT 3.150 2.480 3.520 2.620 ;
-      RECT 2.920 2.480 3.290 2.620 ;
-      RECT 2.690 2.480 3.060 2.620 ;
-      RECT 2.460 2.480 2.830 2.620 ;
-      RECT 2.460 2.480 2.600 2.960 ;
-      RECT 2.230 2.820 2.600 2.960 ;
-      RECT 2.000 2.820 2.370 2.960 ;
-      RECT 1.770 2.820 2.140 2.960 ;
-      RECT 1.005 4.135 1.295 4.365 ;
-      RECT 1.005 0.735 1.295 0.965 ;
-      RECT 1.695 3.795 1.985 4.025 ;
-      RECT 3.995 2.435 4.285 2.665 ;
+      RECT 1.080 3.500 1.220 3.980 ;
+      RECT 1.080 3.160 1.220 3.640 ;
+      RECT 1.080 3.160 1.450 3.300 ;
+      RECT 1.310 3.160 1.680 3.300 ;
+      RECT 1.540 2.820 1.680 3.300 ;
+      RECT 3.840 2.820 3.980 3.300 ;
+      RECT 3.610 3.160 3.980 3.300 ;
+      RECT 3.380 3.160 3.750 3.300 ;
+      RECT 3.150 3.160 3.520 3.300 ;
+      RECT 2.920 3.160 3.290 3.300 ;
+      RECT 2.690 3.160 3.060 3.300 ;
+      RECT 2.460 3.160 2.830 3.300 ;
+      RECT 2.230 3.160 2.600 3.300 ;
+      RECT 2.000 3.160 2.370 3.300 ;
+      RECT 1.770 3.160 2.140 3.300 ;
+      RECT 1.540 3.160 1.910 3.300 ;
       RECT 1.695 2.775 1.985 3.005 ;
+      RECT 1.005 0.735 1.295 0.965 ;
+      RECT 1.005 4.475 1.295 4.705 ;
+      RECT 3.765 2.775 4.055 3.005 ;
       RECT 3.610 1.460 3.750 1.600 ;
       RECT 3.380 0.780 3.520 0.920 ;
       RECT 3.150 3.500 3.290 3.640 ;
-      RECT 3.610 3.500 3.750 3.640 ;
       RECT 2.920 0.780 3.060 0.920 ;
-      RECT 1.540 3.500 1.680 3.640 ;
       RECT 2.000 3.500 2.140 3.640 ;
       RECT 2.460 3.500 2.600 3.640 ;
       RECT 3.380 3.500 3.520 3.640 ;
@@ -436,7 +485,6 @@ MACRO alduo__cplxor2_dd_1
       RECT 3.150 0.780 3.290 0.920 ;
       RECT 1.770 3.500 1.910 3.640 ;
       RECT 3.610 0.780 3.750 0.920 ;
-      RECT 1.310 3.500 1.450 3.640 ;
       RECT 2.230 3.500 2.370 3.640 ;
       RECT 2.690 3.500 2.830 3.640 ;
       RECT 2.000 0.780 2.140 0.920 ;
@@ -450,8 +498,6 @@ MACRO alduo__cplxor2_dd_1
       RECT 2.460 0.780 2.830 0.920 ;
       RECT 2.230 0.780 2.600 0.920 ;
       RECT 2.000 0.780 2.370 0.920 ;
-      RECT 1.310 3.500 1.680 3.640 ;
-      RECT 1.540 3.500 1.910 3.640 ;
       RECT 1.770 3.500 2.140 3.640 ;
       RECT 2.000 3.500 2.370 3.640 ;
       RECT 2.230 3.500 2.600 3.640 ;
@@ -459,66 +505,69 @@ MACRO alduo__cplxor2_dd_1
       RECT 2.690 3.500 3.060 3.640 ;
       RECT 2.920 3.500 3.290 3.640 ;
       RECT 3.150 3.500 3.520 3.640 ;
-      RECT 3.380 3.500 3.750 3.640 ;
       RECT 3.535 1.415 3.825 1.645 ;
       RECT 1.925 0.735 2.215 0.965 ;
-      RECT 1.235 3.455 1.525 3.685 ;
-      RECT 3.535 3.455 3.825 3.685 ;
-      RECT 2.155 3.455 2.445 3.685 ;
+      RECT 1.695 3.455 1.985 3.685 ;
+      RECT 3.305 3.455 3.595 3.685 ;
+      RECT 4.300 4.180 4.440 4.320 ;
       RECT 3.150 4.520 3.290 4.660 ;
-      RECT 0.160 4.520 0.300 4.660 ;
-      RECT 3.610 4.520 3.750 4.660 ;
-      RECT 1.080 4.520 1.220 4.660 ;
+      RECT 3.380 1.800 3.520 1.940 ;
       RECT 1.540 4.520 1.680 4.660 ;
-      RECT 2.690 2.140 2.830 2.280 ;
+      RECT 0.620 1.120 0.760 1.260 ;
       RECT 2.920 1.800 3.060 1.940 ;
       RECT 2.690 1.120 2.830 1.260 ;
-      RECT 2.690 3.160 2.830 3.300 ;
-      RECT 4.070 4.520 4.210 4.660 ;
-      RECT 4.070 3.500 4.210 3.640 ;
+      RECT 0.620 2.140 0.760 2.280 ;
+      RECT 3.840 1.800 3.980 1.940 ;
+      RECT 4.300 2.820 4.440 2.960 ;
+      RECT 4.300 1.800 4.440 1.940 ;
+      RECT 4.300 3.840 4.440 3.980 ;
       RECT 2.000 4.520 2.140 4.660 ;
       RECT 2.460 4.520 2.600 4.660 ;
-      RECT 3.150 3.160 3.290 3.300 ;
-      RECT 3.610 3.160 3.750 3.300 ;
       RECT 3.380 4.520 3.520 4.660 ;
+      RECT 3.610 4.180 3.750 4.320 ;
       RECT 2.920 1.460 3.060 1.600 ;
+      RECT 1.540 4.180 1.680 4.320 ;
       RECT 2.920 4.520 3.060 4.660 ;
-      RECT 0.850 4.520 0.990 4.660 ;
-      RECT 0.390 4.520 0.530 4.660 ;
-      RECT 4.070 3.160 4.210 3.300 ;
-      RECT 3.840 4.520 3.980 4.660 ;
+      RECT 0.620 0.780 0.760 0.920 ;
+      RECT 0.620 1.800 0.760 1.940 ;
+      RECT 4.300 3.500 4.440 3.640 ;
       RECT 4.070 4.180 4.210 4.320 ;
+      RECT 4.300 2.480 4.440 2.620 ;
       RECT 1.770 4.520 1.910 4.660 ;
       RECT 2.460 1.120 2.600 1.260 ;
-      RECT 3.380 3.160 3.520 3.300 ;
-      RECT 1.310 4.520 1.450 4.660 ;
-      RECT 2.920 2.140 3.060 2.280 ;
+      RECT 3.150 1.800 3.290 1.940 ;
+      RECT 3.610 1.800 3.750 1.940 ;
+      RECT 3.380 4.180 3.520 4.320 ;
       RECT 2.230 4.520 2.370 4.660 ;
       RECT 2.920 1.120 3.060 1.260 ;
-      RECT 2.920 3.160 3.060 3.300 ;
       RECT 2.690 4.520 2.830 4.660 ;
-      RECT 0.620 4.520 0.760 4.660 ;
-      RECT 4.070 3.840 4.210 3.980 ;
-      RECT 3.840 3.160 3.980 3.300 ;
+      RECT 0.620 1.460 0.760 1.600 ;
+      RECT 4.070 1.800 4.210 1.940 ;
+      RECT 4.300 2.140 4.440 2.280 ;
+      RECT 3.840 4.180 3.980 4.320 ;
+      RECT 4.300 3.160 4.440 3.300 ;
       RECT 2.460 1.120 2.830 1.260 ;
       RECT 2.690 1.120 3.060 1.260 ;
       RECT 2.920 1.120 3.060 1.600 ;
       RECT 2.920 1.460 3.060 1.940 ;
-      RECT 2.920 1.800 3.060 2.280 ;
-      RECT 2.690 2.140 3.060 2.280 ;
-      RECT 2.690 3.160 3.060 3.300 ;
-      RECT 2.920 3.160 3.290 3.300 ;
-      RECT 3.150 3.160 3.520 3.300 ;
-      RECT 3.380 3.160 3.750 3.300 ;
-      RECT 3.610 3.160 3.980 3.300 ;
-      RECT 3.840 3.160 4.210 3.300 ;
-      RECT 4.070 3.160 4.210 3.640 ;
-      RECT 4.070 3.500 4.210 3.980 ;
-      RECT 4.070 3.840 4.210 4.320 ;
-      RECT 4.070 4.180 4.210 4.660 ;
-      RECT 3.840 4.520 4.210 4.660 ;
-      RECT 3.610 4.520 3.980 4.660 ;
-      RECT 3.380 4.520 3.750 4.660 ;
+      RECT 2.920 1.800 3.290 1.940 ;
+      RECT 3.150 1.800 3.520 1.940 ;
+      RECT 3.380 1.800 3.750 1.940 ;
+      RECT 3.610 1.800 3.980 1.940 ;
+      RECT 3.840 1.800 4.210 1.940 ;
+      RECT 4.070 1.800 4.440 1.940 ;
+      RECT 4.300 1.800 4.440 2.280 ;
+      RECT 4.300 2.140 4.440 2.620 ;
+      RECT 4.300 2.480 4.440 2.960 ;
+      RECT 4.300 2.820 4.440 3.300 ;
+      RECT 4.300 3.160 4.440 3.640 ;
+      RECT 4.300 3.500 4.440 3.980 ;
+      RECT 4.300 3.840 4.440 4.320 ;
+      RECT 4.070 4.180 4.440 4.320 ;
+      RECT 3.840 4.180 4.210 4.320 ;
+      RECT 3.610 4.180 3.980 4.320 ;
+      RECT 3.380 4.180 3.750 4.320 ;
+      RECT 3.380 4.180 3.520 4.660 ;
       RECT 3.150 4.520 3.520 4.660 ;
       RECT 2.920 4.520 3.290 4.660 ;
       RECT 2.690 4.520 3.060 4.660 ;
@@ -527,138 +576,109 @@ MACRO alduo__cplxor2_dd_1
       RECT 2.000 4.520 2.370 4.660 ;
       RECT 1.770 4.520 2.140 4.660 ;
       RECT 1.540 4.520 1.910 4.660 ;
-      RECT 1.310 4.520 1.680 4.660 ;
-      RECT 1.080 4.520 1.450 4.660 ;
-      RECT 0.850 4.520 1.220 4.660 ;
-      RECT 0.620 4.520 0.990 4.660 ;
-      RECT 0.390 4.520 0.760 4.660 ;
-      RECT 0.160 4.520 0.530 4.660 ;
+      RECT 1.540 4.180 1.680 4.660 ;
+      RECT 0.620 1.800 0.760 2.280 ;
+      RECT 0.620 1.460 0.760 1.940 ;
+      RECT 0.620 1.120 0.760 1.600 ;
+      RECT 0.620 0.780 0.760 1.260 ;
       RECT 2.385 1.075 2.675 1.305 ;
-      RECT 2.615 2.095 2.905 2.325 ;
-      RECT 2.615 3.115 2.905 3.345 ;
-      RECT 0.085 4.475 0.375 4.705 ;
-      RECT 0.620 2.820 0.760 2.960 ;
-      RECT 1.080 2.480 1.220 2.620 ;
-      RECT 1.540 1.460 1.680 1.600 ;
-      RECT 1.080 2.820 1.220 2.960 ;
-      RECT 1.080 1.800 1.220 1.940 ;
-      RECT 1.540 0.780 1.680 0.920 ;
-      RECT 0.850 2.820 0.990 2.960 ;
-      RECT 1.540 1.800 1.680 1.940 ;
-      RECT 1.080 2.140 1.220 2.280 ;
-      RECT 1.310 1.800 1.450 1.940 ;
+      RECT 1.465 4.135 1.755 4.365 ;
+      RECT 0.545 2.095 0.835 2.325 ;
+      RECT 0.545 0.735 0.835 0.965 ;
+      RECT 0.620 4.180 0.760 4.320 ;
+      RECT 2.000 1.460 2.140 1.600 ;
+      RECT 2.000 2.480 2.140 2.620 ;
+      RECT 2.460 2.480 2.600 2.620 ;
       RECT 1.540 1.120 1.680 1.260 ;
-      RECT 0.620 2.820 0.990 2.960 ;
-      RECT 0.850 2.820 1.220 2.960 ;
-      RECT 1.080 2.480 1.220 2.960 ;
-      RECT 1.080 2.140 1.220 2.620 ;
-      RECT 1.080 1.800 1.220 2.280 ;
-      RECT 1.080 1.800 1.450 1.940 ;
-      RECT 1.310 1.800 1.680 1.940 ;
-      RECT 1.540 1.460 1.680 1.940 ;
-      RECT 1.540 1.120 1.680 1.600 ;
-      RECT 1.540 0.780 1.680 1.260 ;
-      RECT 0.545 2.775 0.835 3.005 ;
-      RECT 1.465 0.735 1.755 0.965 ;
+      RECT 0.620 3.840 0.760 3.980 ;
       RECT 2.000 2.140 2.140 2.280 ;
-      RECT 2.230 2.140 2.370 2.280 ;
-      RECT 1.540 2.140 1.680 2.280 ;
-      RECT 1.770 2.140 1.910 2.280 ;
-      RECT 2.000 2.140 2.370 2.280 ;
-      RECT 1.770 2.140 2.140 2.280 ;
-      RECT 1.540 2.140 1.910 2.280 ;
-      RECT 2.155 2.095 2.445 2.325 ;
-      RECT 1.465 2.095 1.755 2.325 ;
+      RECT 2.000 1.120 2.140 1.260 ;
+      RECT 1.540 0.780 1.680 0.920 ;
+      RECT 2.230 2.480 2.370 2.620 ;
+      RECT 0.620 4.520 0.760 4.660 ;
+      RECT 1.770 1.120 1.910 1.260 ;
+      RECT 0.620 3.500 0.760 3.640 ;
+      RECT 2.000 1.800 2.140 1.940 ;
+      RECT 2.460 2.820 2.600 2.960 ;
+      RECT 0.620 3.500 0.760 3.980 ;
+      RECT 0.620 3.840 0.760 4.320 ;
+      RECT 0.620 4.180 0.760 4.660 ;
+      RECT 2.460 2.480 2.600 2.960 ;
+      RECT 2.230 2.480 2.600 2.620 ;
+      RECT 2.000 2.480 2.370 2.620 ;
+      RECT 2.000 2.140 2.140 2.620 ;
+      RECT 2.000 1.800 2.140 2.280 ;
+      RECT 2.000 1.460 2.140 1.940 ;
+      RECT 2.000 1.120 2.140 1.600 ;
+      RECT 1.770 1.120 2.140 1.260 ;
+      RECT 1.540 1.120 1.910 1.260 ;
+      RECT 1.540 0.780 1.680 1.260 ;
+      RECT 0.545 3.455 0.835 3.685 ;
+      RECT 0.545 4.475 0.835 4.705 ;
+      RECT 2.385 2.775 2.675 3.005 ;
+      RECT 1.465 0.735 1.755 0.965 ;
       RECT 1.465 4.815 1.755 5.045 ;
       RECT 3.765 4.815 4.055 5.045 ;
       RECT 3.765 0.395 4.055 0.625 ;
-      RECT 3.290 2.480 3.380 2.620 ;
-      RECT 3.060 2.480 3.150 2.620 ;
-      RECT 3.520 2.480 3.610 2.620 ;
-      RECT 3.750 2.480 3.840 2.620 ;
-      RECT 1.910 2.820 2.000 2.960 ;
-      RECT 2.140 2.820 2.230 2.960 ;
-      RECT 1.985 2.820 2.000 2.960 ;
-      RECT 0.530 0.780 0.620 0.920 ;
-      RECT 0.300 0.780 0.390 0.920 ;
-      RECT 0.530 3.840 0.620 3.980 ;
-      RECT 0.300 3.840 0.390 3.980 ;
-      RECT 0.760 0.780 0.850 0.920 ;
-      RECT 0.990 0.780 1.080 0.920 ;
-      RECT 0.990 0.780 1.005 0.920 ;
-      RECT 0.760 3.840 0.850 3.980 ;
-      RECT 0.990 3.840 1.080 3.980 ;
-      RECT 3.980 2.480 4.070 2.620 ;
-      RECT 1.680 3.840 1.770 3.980 ;
-      RECT 2.600 2.480 2.690 2.620 ;
-      RECT 1.220 3.840 1.310 3.980 ;
-      RECT 1.450 3.840 1.540 3.980 ;
-      RECT 2.830 2.480 2.920 2.620 ;
-      RECT 2.370 2.820 2.460 2.960 ;
-      RECT 3.980 2.480 3.995 2.620 ;
-      RECT 1.680 3.840 1.695 3.980 ;
+      RECT 1.220 3.160 1.310 3.300 ;
+      RECT 1.450 3.160 1.540 3.300 ;
+      RECT 1.220 2.480 1.310 2.620 ;
+      RECT 1.450 2.480 1.540 2.620 ;
+      RECT 2.140 3.160 2.230 3.300 ;
+      RECT 2.370 3.160 2.460 3.300 ;
+      RECT 2.600 3.160 2.690 3.300 ;
+      RECT 2.830 3.160 2.920 3.300 ;
+      RECT 1.680 2.820 1.770 2.960 ;
+      RECT 3.290 3.160 3.380 3.300 ;
+      RECT 3.060 3.160 3.150 3.300 ;
+      RECT 3.520 3.160 3.610 3.300 ;
+      RECT 3.750 3.160 3.840 3.300 ;
+      RECT 1.680 3.160 1.770 3.300 ;
+      RECT 1.910 3.160 2.000 3.300 ;
+      RECT 1.680 2.820 1.695 2.960 ;
+      RECT 1.680 2.775 1.695 2.960 ;
+      RECT 1.680 2.820 1.695 3.005 ;
       RECT 3.290 0.780 3.380 0.920 ;
       RECT 3.520 0.780 3.610 0.920 ;
       RECT 3.290 3.500 3.380 3.640 ;
       RECT 3.060 3.500 3.150 3.640 ;
-      RECT 3.520 3.500 3.610 3.640 ;
+      RECT 3.290 3.500 3.305 3.640 ;
       RECT 2.830 0.780 2.920 0.920 ;
       RECT 3.060 0.780 3.150 0.920 ;
-      RECT 1.680 3.500 1.770 3.640 ;
-      RECT 1.450 3.500 1.540 3.640 ;
-      RECT 1.525 3.500 1.540 3.640 ;
       RECT 1.910 3.500 2.000 3.640 ;
       RECT 2.140 3.500 2.230 3.640 ;
-      RECT 2.140 3.500 2.155 3.640 ;
+      RECT 1.985 3.500 2.000 3.640 ;
       RECT 2.370 3.500 2.460 3.640 ;
       RECT 2.600 3.500 2.690 3.640 ;
-      RECT 2.445 3.500 2.460 3.640 ;
-      RECT 3.520 3.500 3.535 3.640 ;
       RECT 2.140 0.780 2.230 0.920 ;
       RECT 2.370 0.780 2.460 0.920 ;
       RECT 2.215 0.780 2.230 0.920 ;
       RECT 2.600 0.780 2.690 0.920 ;
       RECT 2.830 3.500 2.920 3.640 ;
+      RECT 4.210 4.180 4.300 4.320 ;
       RECT 3.290 4.520 3.380 4.660 ;
       RECT 3.060 4.520 3.150 4.660 ;
-      RECT 0.300 4.520 0.390 4.660 ;
-      RECT 3.520 4.520 3.610 4.660 ;
-      RECT 3.750 4.520 3.840 4.660 ;
-      RECT 0.990 4.520 1.080 4.660 ;
-      RECT 1.220 4.520 1.310 4.660 ;
+      RECT 3.290 1.800 3.380 1.940 ;
+      RECT 3.520 1.800 3.610 1.940 ;
       RECT 1.680 4.520 1.770 4.660 ;
-      RECT 1.450 4.520 1.540 4.660 ;
-      RECT 2.830 2.140 2.920 2.280 ;
+      RECT 3.060 1.800 3.150 1.940 ;
       RECT 2.600 1.120 2.690 1.260 ;
       RECT 2.830 1.120 2.920 1.260 ;
       RECT 2.675 1.120 2.690 1.260 ;
-      RECT 2.830 3.160 2.920 3.300 ;
-      RECT 3.980 4.520 4.070 4.660 ;
+      RECT 3.750 1.800 3.840 1.940 ;
+      RECT 3.980 1.800 4.070 1.940 ;
+      RECT 4.210 1.800 4.300 1.940 ;
       RECT 1.910 4.520 2.000 4.660 ;
       RECT 2.140 4.520 2.230 4.660 ;
       RECT 2.370 4.520 2.460 4.660 ;
       RECT 2.600 4.520 2.690 4.660 ;
-      RECT 3.290 3.160 3.380 3.300 ;
-      RECT 3.060 3.160 3.150 3.300 ;
-      RECT 3.520 3.160 3.610 3.300 ;
-      RECT 3.750 3.160 3.840 3.300 ;
+      RECT 3.520 4.180 3.610 4.320 ;
+      RECT 3.750 4.180 3.840 4.320 ;
       RECT 2.830 4.520 2.920 4.660 ;
-      RECT 0.760 4.520 0.850 4.660 ;
-      RECT 0.530 4.520 0.620 4.660 ;
-      RECT 0.375 4.520 0.390 4.660 ;
-      RECT 3.980 3.160 4.070 3.300 ;
-      RECT 2.905 2.140 2.920 2.280 ;
-      RECT 2.905 3.160 2.920 3.300 ;
-      RECT 2.905 2.095 2.920 2.280 ;
-      RECT 0.760 2.820 0.850 2.960 ;
-      RECT 0.990 2.820 1.080 2.960 ;
-      RECT 1.220 1.800 1.310 1.940 ;
-      RECT 0.835 2.820 0.850 2.960 ;
-      RECT 1.450 1.800 1.540 1.940 ;
-      RECT 2.140 2.140 2.230 2.280 ;
-      RECT 1.910 2.140 2.000 2.280 ;
-      RECT 2.140 2.140 2.155 2.280 ;
-      RECT 1.680 2.140 1.770 2.280 ;
-      RECT 1.755 2.140 1.770 2.280 ;
+      RECT 3.980 4.180 4.070 4.320 ;
+      RECT 2.140 2.480 2.230 2.620 ;
+      RECT 2.370 2.480 2.460 2.620 ;
+      RECT 1.680 1.120 1.770 1.260 ;
+      RECT 1.910 1.120 2.000 1.260 ;
   END
 END alduo__cplxor2_dd_1

@@ -27,9 +27,12 @@ MACRO alduo__tap_1
     LAYER li1 ;
       RECT 0.145 0.495 0.315 0.825 ;
       RECT 0.145 3.175 0.315 4.525 ;
-      RECT 0.145 -0.085 0.315 1.000 ;
-      RECT 0.145 3.000 0.315 5.525 ;
-      RECT 0.145 -0.085 0.315 0.085 ;
-      RECT 0.145 5.355 0.315 5.525 ;
+      RECT 0.145 0.425 0.315 1.000 ;
+      RECT 0.145 3.000 0.315 5.015 ;
+      RECT 0.145 0.425 0.315 0.595 ;
+      RECT 0.145 4.845 0.315 5.015 ;
+    LAYER met1 ;
+      RECT 0.085 0.395 0.375 0.625 ;
+      RECT 0.085 4.815 0.375 5.045 ;
   END
 END alduo__tap_1

@@ -39,8 +39,18 @@ def test_rails_are_met1_centred_on_the_edges(built):
 
 
 def test_restored_nodes_drive_gates():
-    c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table())
-    assert c.restored and set(c.restored) <= c.gate_nets()
+    for name, family in build.FAMILIES.items():
+        c = family.circuit(family.DRIVES[0], build.sizing_table())
+        if c.devices:
+            assert c.restored, name
+        assert set(c.restored) <= c.gate_nets(), name
+        assert not set(c.pass_nodes) & c.gate_nets(), name
+
+
+def test_a_listed_node_that_drives_no_gate_is_caught():
+    c = build.FAMILIES["fa_dd"].circuit(1, build.sizing_table())
+    c.restored.append("S")
+    assert not set(c.restored) <= c.gate_nets()
 
 
 def test_restoring_pfets_follow_the_sizing_table(tmp_path):

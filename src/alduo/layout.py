@@ -1,6 +1,7 @@
 """Row-cell canvas: devices placed on the template, gate contacts, and a grid router on li1 and met1."""
 
 import heapq
+import math
 from dataclasses import dataclass, field
 
 from . import tech
@@ -40,6 +41,8 @@ class PlacedFet:
     pad_col: int = None
     x0: int = 0
     y0: int = 0
+    partner: object = None      # the pfet whose gates this nfet's poly carries on
+    follower: bool = False      # a pfet whose gates come from its partner below
 
     @property
     def gate_cols(self):
@@ -82,7 +85,7 @@ class CellLayout:
         return range(1, 2 * self.sites)
 
     # PLACEMENT
-    def fet(self, name, model, w, l, fingers, band, first_col, drain, gate, source, pad_col=None):
+    def fet(self, name, model, w, l, fingers, band, first_col, drain, gate, source, pad_col=None, gate_of=None):
         fet = FingeredFet(model, w, l, fingers, backend=self.backend)
         body = "VNB" if fet.kind == "n" else "VPB"
         if (band == "n") != (fet.kind == "n"):
@@ -93,6 +96,13 @@ class CellLayout:
         placed.pad_col = pad_col
         if placed.sd_cols[0] < 2 or placed.sd_cols[-1] > 2 * self.sites - 2:
             raise LayoutError(f"{name}: columns {placed.sd_cols} leave the cell of {self.sites} sites")
+        if gate_of is not None:
+            # One poly column serves both devices, as in a static CMOS inverter
+            if gate_of.band != "n" or band != "p" or gate_of.nets["G"] != gate \
+                    or gate_of.gate_cols != placed.gate_cols or gate_of.fet.l != placed.fet.l:
+                raise LayoutError(f"{name}: cannot share the gate of {gate_of.name}")
+            placed.follower = True
+            gate_of.partner = placed
         self.fets.append(placed)
         return placed
 
@@ -110,7 +120,9 @@ class CellLayout:
         rects = []
         gx = [placed.x0 + g for g in fet.gate_x]
         for x in gx:
-            if placed.band == "n":
+            if placed.partner is not None:
+                rects.append(Rect("poly", x - l // 2, hi, x + l - l // 2, placed.partner.diff_y[0]))
+            elif placed.band == "n":
                 rects.append(Rect("poly", x - l // 2, hi, x + l - l // 2, pad_y))
             else:
                 rects.append(Rect("poly", x - l // 2, pad_y, x + l - l // 2, lo))
@@ -134,7 +146,7 @@ class CellLayout:
                 net = placed.nets["S" if k % 2 == 0 else "D"]
                 li_taken += [(net, r.moved(placed.x0, placed.y0)) for r in placed.fet.shapes.rects
                              if r.layer == "li1" and r.x0 <= x <= r.x1]
-        order = sorted(self.fets, key=lambda p: (p.band, p.x0))
+        order = sorted((p for p in self.fets if not p.follower), key=lambda p: (p.band, p.x0))
         for placed in order:
             if placed.pad_col is None:
                 cols = placed.gate_cols
@@ -178,6 +190,8 @@ class CellLayout:
                 if not nodes:
                     raise LayoutError(f"{placed.name}: a contact strip holds no grid node")
                 terminals.setdefault(net, []).append(nodes)
+            if placed.follower:
+                continue
             pad = Rect("li1", col_x(placed.pad_col) - 85, row_y(placed.pad_row) - 165,
                        col_x(placed.pad_col) + 85, row_y(placed.pad_row) + 165)
             fixed.append((LI, pad, placed.nets["G"]))
@@ -267,7 +281,7 @@ class CellLayout:
         heapq.heapify(heap)
         while heap:
             cost, node = heapq.heappop(heap)
-            if cost > best.get(node, 1e18):
+            if cost > best.get(node, math.inf):
                 continue
             if node in targets and node not in tree:
                 path = [node]
@@ -279,7 +293,7 @@ class CellLayout:
             for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 ni, nj = i + di, j + dj
                 if 0 < ni < 2 * self.sites and 0 <= nj < ROWS:
-                    base = (4 if di else 2) if layer == LI else (1 if di else 3)
+                    base = (3 if di else 2) if layer == LI else (1 if di else 2)
                     steps.append(((layer, ni, nj), base))
             steps.append(((M1 if layer == LI else LI, i, j), None))
             for nxt, base in steps:
@@ -294,7 +308,7 @@ class CellLayout:
                 else:
                     step = base * cost_of(nl, (ni, nj))
                 c = cost + step
-                if c < best.get(nxt, 1e18):
+                if c < best.get(nxt, math.inf):
                     best[nxt] = c
                     prev[nxt] = node
                     heapq.heappush(heap, (c, nxt))
@@ -305,21 +319,28 @@ class CellLayout:
         edges, via_nodes = [], []
         pending = [set(g) for g in groups[1:]]
         barred = set()
+        fallback = None
         while True:
             pending = [g for g in pending if not (g & tree)]
             if not pending:
                 break
             targets = set().union(*pending)
             path = self._search(net, tree, targets, hard, cost_of, via_cost_of, barred)
-            if path is None:
+            if path is None and fallback is None:
                 return None
-            # A path may not put two contacts side by side (ct.2); bar the later one and search again
-            new_vias = [(a[1], a[2]) for a, b in zip(path, path[1:]) if a[0] != b[0]]
-            clash = next((v for n, v in enumerate(new_vias) for w in new_vias[n + 1:]
-                          if abs(v[0] - w[0]) <= 1 and abs(v[1] - w[1]) <= 1), None)
-            if clash is not None:
-                barred.add(clash)
-                continue
+            if path is None:
+                # Keep the clashing path; the clash counts as congestion and the next pass avoids it
+                path, fallback, barred = fallback, None, set()
+            else:
+                # A path may not put two contacts side by side (ct.2); bar the later one and search again
+                new_vias = [(a[1], a[2]) for a, b in zip(path, path[1:]) if a[0] != b[0]]
+                clash = next((v for n, v in enumerate(new_vias) for w in new_vias[n + 1:]
+                              if abs(v[0] - w[0]) <= 1 and abs(v[1] - w[1]) <= 1), None)
+                if clash is not None:
+                    barred.add(clash)
+                    fallback = fallback or path
+                    continue
+            fallback, barred = None, set()
             for a, b in zip(path, path[1:]):
                 if a[0] != b[0]:
                     via_nodes.append((a[1], a[2]))
@@ -340,7 +361,7 @@ class CellLayout:
                     self._trial_use[node] = net
         return self._negotiate(with_pins=True)
 
-    def _negotiate(self, with_pins, iterations=60):
+    def _negotiate(self, with_pins, iterations=150):
         """Negotiated congestion: every net is routed, then nets that share a track pay more, until none do."""
         owner, terminals = self._grid(with_pins)
         nets = sorted((n for n in terminals if len(terminals[n]) > 1),
@@ -387,7 +408,7 @@ class CellLayout:
                 return routes
             for key in conflicts:
                 history[key] = history.get(key, 0) + 1
-            penalty *= 1.6
+            penalty *= 1.3
         raise LayoutError(f"{self.name}: routing still shares {len(conflicts)} track points after {iterations} passes")
 
     def _conflicts(self, routes):
@@ -435,10 +456,11 @@ class CellLayout:
                 for r in placed.fet.shapes.rects:
                     if r.layer == "li1" and r.x0 <= x <= r.x1:
                         wire(net, r.moved(placed.x0, placed.y0))
-        for placed, poly in placed_poly:
+        for placed in self.fets:
             for r in placed.fet.shapes.rects:
                 if r.layer == "poly":
                     s.add(r.moved(placed.x0, placed.y0))
+        for placed, poly in placed_poly:
             s.extend(poly)
             for r in self.backend.poly_contact(col_x(placed.pad_col), row_y(placed.pad_row)):
                 if r.layer == "licon1":

@@ -1,5 +1,3 @@
-* rail drivers for the issue 5 benches
-
 .subckt inverter in out vdd vss
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,5 +1,3 @@
-* skew bench body, included after the corner lines
-
 .include drivers.sp
 .include ../../cells/alduo__cplxor2_dd_1.spice
 
@@ -7,7 +5,9 @@
 .param trise=1n tfall=4n
 .param skew=0
 
-.options method=gear
+* The default tolerances put the 50% crossings up to 5 ps off a 1 ps step run,
+* so reltol and trtol are tightened instead of forcing a small step.
+.options method=gear reltol=1e-4 trtol=1
 
 * SUPPLIES
 VDRV vdrv 0 {vdd}
@@ -32,7 +32,11 @@ CXN x_n 0 10f
 foreach shift -100p 0 100p
   alterparam skew = $shift
   reset
-  tran 100p 7n
+  if $?tmax
+    tran 100p 7n 0 $tmax
+  else
+    tran 100p 7n
+  end
   let vh = v(vpwr)[0] / 2
 
   * rising A
@@ -43,8 +47,8 @@ foreach shift -100p 0 100p
   meas tran pin_f trig v(a) val=$&vh td=3.5n fall=1 targ v(a_n) val=$&vh td=3.5n rise=1
   meas tran out_f trig v(x_n) val=$&vh td=3.5n rise=1 targ v(x) val=$&vh td=3.5n fall=1
 
-  echo issue5 skew $shift rise $&pin_r $&out_r
-  echo issue5 skew $shift fall $&pin_f $&out_f
-  wrdata /tmp/issue5_skew_$shift v(a) v(a_n) v(xdut.q) v(xdut.qn) v(x) v(x_n)
+  echo issue5 skew $corner $shift rise $&pin_r $&out_r
+  echo issue5 skew $corner $shift fall $&pin_f $&out_f
+  wrdata out/skew_{$corner}_{$shift}.txt v(a) v(a_n) v(xdut.q) v(xdut.qn) v(x) v(x_n)
 end
 .endc

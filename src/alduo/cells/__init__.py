@@ -1,9 +1,11 @@
 """The cell families of the library, by short name."""
 
-from . import buf, cplxor2, tap
+from . import buf, cplxor2, fa_dd, fa_sd, tap
 
 FAMILIES = {
     "cplxor2_dd": cplxor2,
+    "fa_sd": fa_sd,
+    "fa_dd": fa_dd,
     "buf": buf,
     "tap": tap,
 }

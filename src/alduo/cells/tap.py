@@ -25,11 +25,12 @@ class TapLayout:
         ptap = WellTap("p", 0.17, 0.69, backend=backend).shapes.moved(145, 315)
         ntap = WellTap("n", 0.17, 1.7, backend=backend).shapes.moved(145, 3000)
         s.extend(ptap.rects + ntap.rects)
-        # Straps to the rails; the contacts sit on the cell edge, where the mirrored row's coincide
-        s.add(Rect("li1", 145, -85, 315, 1000))
-        s.add(Rect("li1", 145, 3000, 315, h + 85))
-        s.extend(backend.mcon(230, 0))
-        s.extend(backend.mcon(230, h))
+        # Straps to the rails; the contacts stay on the second track so that li1 keeps clear of
+        # the cell edge, where the mirrored row's own li1 may run
+        s.add(Rect("li1", 145, 425, 315, 1000))
+        s.add(Rect("li1", 145, 3000, 315, h - 425))
+        s.extend(backend.mcon(230, 510))
+        s.extend(backend.mcon(230, h - 510))
         half = tech.RAIL_W // 2
         s.add(Rect("met1", 0, -half, w, half))
         s.add(Rect("met1", 0, h - half, w, h + half))

@@ -1,0 +1,34 @@
+.subckt alduo__fa_sd_1 A B CI CO CO_N S S_N VGND VNB VPB VPWR
+XMNIA A_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPIA A_N A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMNIB B_N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPIB B_N B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMNICI CI_N CI VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPICI CI_N CI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMH1 H B_N A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMH2 H B A_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMH3 H_N B_N A_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMH4 H_N B A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMRH1 H H_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMRH2 H_N H VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMS1 SX H CI_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMS2 SX H_N CI VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMS3 SX_N H CI VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMS4 SX_N H_N CI_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMRS1 SX SX_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMRS2 SX_N SX VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMK1 KX H CI VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMK2 KX H_N A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMK3 KX_N H CI_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMK4 KX_N H_N A_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMRK1 KX KX_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMRK2 KX_N KX VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMNS S SX_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPS S SX_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMNSN S_N SX VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPSN S_N SX VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMNCO CO KX_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPCO CO KX_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMNCON CO_N KX VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPCON CO_N KX VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends alduo__fa_sd_1

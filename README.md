@@ -30,6 +30,8 @@ printed.
 | cell | function | width (um) | area (um2) | transistors |
 |---|---|---|---|---|
 | alduo__cplxor2_dd_1 | X = A ^ B, X_N = !X, dual-rail inputs | 5.06 | 27.53 | 10 |
+| alduo__fa_sd_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), single-rail inputs, dual-rail outputs | 13.80 | 75.07 | 32 |
+| alduo__fa_dd_1 | as fa_sd_1, dual-rail inputs | 10.58 | 57.56 | 26 |
 | alduo__buf_8 | X = A | 4.60 | 25.02 | 16 |
 | alduo__tap_1 | nwell and substrate taps | 0.46 | 2.50 | 0 |
 

@@ -1,0 +1,18 @@
+# Bench plan: restored nodes
+
+A restored node drives a gate, so the spread benches hold it to `restore_level` x VDD within
+`restore_window_ns`. An inner pass-tree node that feeds only sources and drains sits near
+VDD - Vtn and is not held to that level. Each circuit carries both lists (`Circuit.restored` and
+`Circuit.pass_nodes`), and `tests/test_cells.py` checks that every restored node drives a gate.
+
+| cell | restored nodes | inner pass-tree nodes |
+|---|---|---|
+| alduo__cplxor2_dd_1 | Q, QN | none |
+| alduo__fa_dd_1 | H, H_N, SX, SX_N, KX, KX_N | none |
+| alduo__fa_sd_1 | H, H_N, SX, SX_N, KX, KX_N, A_N, B_N, CI_N | none |
+| alduo__buf_8 | XB | none |
+
+The full adders have no inner pass-tree node. The half sum H = A ^ B is itself restored by a
+cross-coupled pfet pair, because it steers the sum (SX = H ^ CI) and carry (KX = H ? CI : A) pass
+networks. Each pass node is therefore one nfet away from a full-swing signal and one restoring pair
+away from the rail. The input inverters of fa_sd_1 drive A_N, B_N and CI_N with full swing.
