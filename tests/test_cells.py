@@ -63,7 +63,7 @@ def test_restoring_pfets_follow_the_sizing_table(tmp_path):
 def test_schematic_comes_from_the_circuit():
     c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table())
     text = c.spice()
-    assert text.splitlines()[0] == ".subckt alduo__cplxor2_dd_1 A A_N B B_N VGND VNB VPB VPWR X X_N"
+    assert text.splitlines()[1] == ".subckt alduo__cplxor2_dd_1 A A_N B B_N VGND VNB VPB VPWR X X_N"
     assert text.count("sky130_fd_pr__") == c.transistors() == 10
 
 
