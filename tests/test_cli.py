@@ -1,11 +1,9 @@
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from alduo import build, cli, views
+from alduo import build, views
 
 
 def alduo(*args):

@@ -85,7 +85,7 @@ class CellLayout:
         return range(1, 2 * self.sites)
 
     # PLACEMENT
-    def fet(self, name, model, w, l, fingers, band, first_col, drain, gate, source, pad_col=None, gate_of=None):
+    def fet(self, name, model, w, l, fingers, band, first_col, drain, gate, source, gate_of=None):
         fet = FingeredFet(model, w, l, fingers, backend=self.backend)
         body = "VNB" if fet.kind == "n" else "VPB"
         if (band == "n") != (fet.kind == "n"):
@@ -93,7 +93,6 @@ class CellLayout:
         placed = PlacedFet(name, fet, band, first_col, {"D": drain, "G": gate, "S": source, "B": body})
         placed.x0 = col_x(first_col)
         placed.y0 = N_BASE if band == "n" else P_TOP - fet.w
-        placed.pad_col = pad_col
         if placed.sd_cols[0] < 2 or placed.sd_cols[-1] > 2 * self.sites - 2:
             raise LayoutError(f"{name}: columns {placed.sd_cols} leave the cell of {self.sites} sites")
         if gate_of is not None:
@@ -538,7 +537,7 @@ class CellLayout:
     def _labels(self):
         s = self.shapes
         for pin in self.pins:
-            x, y = col_x(pin.col), row_y(pin.rows[0])
+            x = col_x(pin.col)
             rect = Rect("li1.pin", x - 85, row_y(pin.rows[0]) - 85, x + 85, row_y(pin.rows[-1]) + 85)
             s.add(rect)
             s.labels.append(Label("li1.label", pin.net, x, (rect.y0 + rect.y1) // 2))

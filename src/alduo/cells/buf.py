@@ -2,6 +2,7 @@
 
 from ..circuit import Circuit, PREFIX
 from ..layout import CellLayout
+from .common import chain
 
 DRIVES = (8,)
 FUNCTION = {"X": "A"}
@@ -25,9 +26,10 @@ def circuit(drive, sizing):
 def layout(c, backend):
     drive = int(c.name.rsplit("_", 1)[1])
     lay = CellLayout(c.name, STAGES[drive]["sites"], backend)
-    for name, band, col in (("MN1", "n", 2), ("MP1", "p", 2), ("MN2", "n", 6), ("MP2", "p", 6)):
-        dev = c.device(name)
-        lay.fet(name, dev.model, dev.w, dev.l, dev.fingers, band, col, dev.d, dev.g, dev.s)
+    chain(lay, c, "n", 2, "VGND", [("MN1", "XB")])
+    chain(lay, c, "p", 2, "VPWR", [("MP1", "XB")])
+    chain(lay, c, "n", 6, "VGND", [("MN2", "X")])
+    chain(lay, c, "p", 6, "VPWR", [("MP2", "X")])
     lay.pin("A", (1, 6))
     lay.pin("X", (19, 6), "OUTPUT")
     lay.draw()

@@ -2,6 +2,7 @@
 
 from ..circuit import Circuit, PREFIX
 from ..layout import CellLayout
+from .common import chain
 
 DRIVES = (1,)
 FUNCTION = {"X": "A ^ B", "X_N": "!(A ^ B)"}
@@ -28,24 +29,11 @@ def circuit(drive, sizing):
 
 def layout(c, backend):
     lay = CellLayout(c.name, 11, backend)
-
-    def fet(name, band, col, source, drain):
-        dev = c.device(name)
-        if {source, drain} != {dev.s, dev.d}:
-            raise ValueError(f"{name}: placed between {source} and {drain}, drawn between {dev.s} and {dev.d}")
-        return lay.fet(name, dev.model, dev.w, dev.l, dev.fingers, band, col, drain, dev.g, source)
-
     # Pass chain A | Q | A_N | QN | A in one diffusion; each output pair shares its columns
-    fet("MPASS1", "n", 3, "A", "Q")
-    fet("MPASS2", "n", 5, "Q", "A_N")
-    fet("MPASS3", "n", 7, "A_N", "QN")
-    fet("MPASS4", "n", 9, "QN", "A")
-    fet("MNX", "n", 15, "X", "VGND")
-    fet("MNXN", "n", 17, "VGND", "X_N")
-    fet("MREST1", "p", 5, "Q", "VPWR")
-    fet("MREST2", "p", 7, "VPWR", "QN")
-    fet("MPX", "p", 15, "X", "VPWR")
-    fet("MPXN", "p", 17, "VPWR", "X_N")
+    chain(lay, c, "n", 3, "A", [("MPASS1", "Q"), ("MPASS2", "A_N"), ("MPASS3", "QN"), ("MPASS4", "A")])
+    chain(lay, c, "n", 15, "X", [("MNX", "VGND"), ("MNXN", "X_N")])
+    chain(lay, c, "p", 5, "Q", [("MREST1", "VPWR"), ("MREST2", "QN")])
+    chain(lay, c, "p", 15, "X", [("MPX", "VPWR"), ("MPXN", "X_N")])
     lay.pin("A", (3, 6))
     lay.pin("B_N", (4, 7))
     lay.pin("A_N", (7, 7))

@@ -1,7 +1,5 @@
 """CPL full adder: a restored half sum H steers the sum and carry pass networks."""
 
-from ..circuit import Circuit, PREFIX
-from ..layout import CellLayout
 from .common import chain, inverter, restore_pair
 
 FUNCTION = {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
