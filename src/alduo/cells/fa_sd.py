@@ -16,7 +16,7 @@ def circuit(drive, sizing):
     for net in ("A", "B", "CI"):
         inverter(c, f"I{net}", net, f"{net}_N")
     fa.core(c, sizing["fa_sd"])
-    c.restored += ["A_N", "B_N", "CI_N"]
+    c.restored += ["B_N"]      # A_N and CI_N feed only sources and drains
     return c
 
 

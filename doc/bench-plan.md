@@ -9,10 +9,12 @@ VDD - Vtn and is not held to that level. Each circuit carries both lists (`Circu
 |---|---|---|
 | alduo__cplxor2_dd_1 | Q, QN | none |
 | alduo__fa_dd_1 | H, H_N, SX, SX_N, KX, KX_N | none |
-| alduo__fa_sd_1 | H, H_N, SX, SX_N, KX, KX_N, A_N, B_N, CI_N | none |
+| alduo__fa_sd_1 | H, H_N, SX, SX_N, KX, KX_N, B_N | none |
 | alduo__buf_8 | XB | none |
 
 The full adders have no inner pass-tree node. The half sum H = A ^ B is itself restored by a
 cross-coupled pfet pair, because it steers the sum (SX = H ^ CI) and carry (KX = H ? CI : A) pass
 networks. Each pass node is therefore one nfet away from a full-swing signal and one restoring pair
-away from the rail. The input inverters of fa_sd_1 drive A_N, B_N and CI_N with full swing.
+away from the rail. The input inverters of fa_sd_1 drive A_N, B_N and CI_N with full swing. Of these only B_N
+drives a gate, so only B_N is listed. A_N and CI_N feed sources and drains, as the dual-rail
+inputs of fa_dd_1 do.
