@@ -114,24 +114,23 @@ class GdstkBackend:
 
 
 class PdkmasterBackend(GdstkBackend):
-    """Takes device, contact and via layouts from c4m-pdk-sky130's layout factory."""
+    """Takes device and contact layouts from c4m-pdk-sky130's layout factory; vias come from the rule values."""
 
     name = "pdkmaster"
     MASKS = {"difftap": "diff", "poly": "poly", "licon": "licon1", "li": "li1", "mcon": "mcon",
              "m1": "met1", "via": "via", "m2": "met2", "nsdm": "nsdm", "psdm": "psdm", "lvtn": "lvtn"}
 
     def __init__(self):
-        from c4m.pdk import sky130   # noqa: the import is the availability test
-        self.sky130 = sky130
+        from c4m.pdk import sky130
         self.prims = sky130.tech.primitives
         self.fab = sky130.layoutfab
 
-    def _rects(self, layout, dx=0, dy=0, rename=None):
+    def _rects(self, layout, dx=0, dy=0):
         dx -= dx % tech.GRID
         dy -= dy % tech.GRID
         out = []
         for mask_shape in layout.polygons:
-            layer = (rename or {}).get(mask_shape.mask.name, self.MASKS.get(mask_shape.mask.name))
+            layer = self.MASKS.get(mask_shape.mask.name)
             if layer is None:
                 continue
             for part in mask_shape.shape.pointsshapes:

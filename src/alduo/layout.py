@@ -56,6 +56,13 @@ class PlacedFet:
     def diff_y(self):
         return self.y0, self.y0 + self.fet.w
 
+    def strips(self):
+        """Each source or drain column as (net, column, li1 strip), in cell coordinates."""
+        for k, x in enumerate(self.fet.sd_x):
+            net = self.nets["S" if k % 2 == 0 else "D"]
+            strip = next(r for r in self.fet.shapes.rects if r.layer == "li1" and r.x0 <= x <= r.x1)
+            yield net, self.first_col + x // 230, strip.moved(self.x0, self.y0)
+
 
 @dataclass
 class Pin:
@@ -141,10 +148,7 @@ class CellLayout:
         placed_poly = []
         li_taken = []     # (net, rect) of contact strips and pads so far
         for placed in self.fets:
-            for k, x in enumerate(placed.fet.sd_x):
-                net = placed.nets["S" if k % 2 == 0 else "D"]
-                li_taken += [(net, r.moved(placed.x0, placed.y0)) for r in placed.fet.shapes.rects
-                             if r.layer == "li1" and r.x0 <= x <= r.x1]
+            li_taken += [(net, strip) for net, _, strip in placed.strips()]
         order = sorted((p for p in self.fets if not p.follower), key=lambda p: (p.band, p.x0))
         for placed in order:
             if placed.pad_col is None:
@@ -179,12 +183,8 @@ class CellLayout:
                 owner[layer][node] = BLOCKED
 
         for placed in self.fets:
-            for k, x in enumerate(placed.fet.sd_x):
-                net = placed.nets["S" if k % 2 == 0 else "D"]
-                strip = [r for r in placed.fet.shapes.rects if r.layer == "li1" and r.x0 <= x <= r.x1][0]
-                strip = strip.moved(placed.x0, placed.y0)
+            for net, col, strip in placed.strips():
                 fixed.append((LI, strip, net))
-                col = placed.first_col + x // 230
                 nodes = [(LI, col, j) for j in range(ROWS) if strip.y0 <= row_y(j) <= strip.y1]
                 if not nodes:
                     raise LayoutError(f"{placed.name}: a contact strip holds no grid node")
@@ -450,11 +450,8 @@ class CellLayout:
             for r in placed.fet.shapes.rects:
                 if r.layer not in ("poly", "li1"):
                     s.add(r.moved(placed.x0, placed.y0))
-            for k, x in enumerate(placed.fet.sd_x):
-                net = placed.nets["S" if k % 2 == 0 else "D"]
-                for r in placed.fet.shapes.rects:
-                    if r.layer == "li1" and r.x0 <= x <= r.x1:
-                        wire(net, r.moved(placed.x0, placed.y0))
+            for net, _, strip in placed.strips():
+                wire(net, strip)
         for placed in self.fets:
             for r in placed.fet.shapes.rects:
                 if r.layer == "poly":
