@@ -1,0 +1,1 @@
+"""Characterisation: decks on the extracted cells, Liberty, timed Verilog and the Liberty checks."""
