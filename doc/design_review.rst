@@ -28,7 +28,7 @@ First review
      - high
      - Inner pass-tree nodes of a CPL adder sit near VDD - Vtn, so a restore level on every node would fail fa_sd_1 and fa_dd_1.
      - The restore level applies to restored nodes only. Each circuit lists them (``Circuit.restored``) and its inner pass nodes (``Circuit.pass_nodes``).
-     - ``tests/test_cells.py::test_restored_nodes_drive_gates`` for every cell; the lists are in doc/bench-plan.md. The bench-side test comes with the spread benches.
+     - ``Circuit.check_levels`` refuses at build time a restored node that drives no gate, a pass node that drives one, and an unlisted node that drives one (the rule is in doc/bench-plan.md). ``tests/test_cells.py`` breaks each part and runs the rule on every family. The bench-side test comes with the spread benches.
    * - 3
      - high
      - CI time: spread rows scaled by transistor and event count exceed the plan.
@@ -52,8 +52,8 @@ First review
    * - 7
      - medium
      - Cells built through the gdstk fall back are never judged, and an explicit back-end that fails could fall back silently.
-     - An explicit ``ALDUO_BACKEND`` never falls back. CI builds every cell on both back-ends and runs signoff's drc, abutment, lvs and lef on the gdstk build.
-     - ``tests/test_prims.py``: ``test_explicit_back_end_that_cannot_load_is_an_error``, ``test_unknown_explicit_back_end_is_an_error``, ``test_fall_back_is_printed``. CI stage ``signoff-gdstk`` (``make signoff-gdstk``). ``tests/test_cells.py::test_both_back_ends_give_the_same_abstracts``.
+     - An explicit ``ALDUO_BACKEND`` never falls back. CI builds every cell on both back-ends and runs signoff's drc, abutment, lvs and lef on the gdstk build. Where PDKMaster cannot load, the main build is drawn with gdstk, ``build/backend`` says so, and the full signoff run is named ``alduo-gdstk``.
+     - ``tests/test_prims.py``: ``test_explicit_back_end_that_cannot_load_is_an_error``, ``test_unknown_explicit_back_end_is_an_error``, ``test_fall_back_is_printed``. ``tests/test_install.py``: ``test_library_falls_back_to_gdstk_and_records_it``. CI stage ``signoff-gdstk`` (``make signoff-gdstk``). ``tests/test_cells.py::test_both_back_ends_give_the_same_abstracts``.
    * - 8
      - medium
      - The only planned block needed every row cell, so the central cells could not be routed first.

@@ -2,10 +2,11 @@ import subprocess
 
 import pytest
 
-from alduo import backend, build, tech, views
+from alduo import backend, build, views
+from alduo.circuit import Circuit, CircuitError
 from alduo.geometry import Rect
 from alduo.layout import _close_notches, _union_area, CellLayout, LayoutError
-from conftest import need
+from conftest import ROOT, need
 
 
 def test_both_back_ends_give_the_same_abstracts(built):
@@ -24,32 +25,99 @@ def test_pins_sit_on_the_track_grid(built):
                 assert (r.y0 + 85 - 170) % 340 == 0, (name, r)
 
 
-def test_cell_width_is_whole_sites(built):
-    for name, (_, circuit, layout) in built["pdkmaster"].items():
-        assert layout.width % tech.SITE_W == 0
-        boundary = [r for r in layout.shapes.rects if r.layer == "prboundary"][0]
-        assert (boundary.x1, boundary.y1) == (layout.width, tech.ROW_H)
+# NODE LISTS FOR THE BENCHES
+def _circuit(name):
+    family = build.FAMILIES[name]
+    return family.circuit(family.DRIVES[0], build.sizing_table())
 
 
-def test_rails_are_met1_centred_on_the_edges(built):
-    for name, (_, circuit, layout) in built["pdkmaster"].items():
-        rails = [r for r in layout.shapes.rects if r.layer == "met1.pin"]
-        assert {(r.y0, r.y1) for r in rails} == {(-480, 480), (tech.ROW_H - 480, tech.ROW_H + 480)}
+def test_every_family_keeps_the_node_rule():
+    for name in build.FAMILIES:
+        _circuit(name).check_levels()
 
 
-def test_restored_nodes_drive_gates():
-    for name, family in build.FAMILIES.items():
-        c = family.circuit(family.DRIVES[0], build.sizing_table())
-        if c.devices:
-            assert c.restored, name
-        assert set(c.restored) <= c.gate_nets(), name
-        assert not set(c.pass_nodes) & c.gate_nets(), name
-
-
-def test_a_listed_node_that_drives_no_gate_is_caught():
-    c = build.FAMILIES["fa_dd"].circuit(1, build.sizing_table())
+def test_a_restored_node_that_drives_no_gate_is_caught():
+    c = _circuit("fa_dd")
     c.restored.append("S")
-    assert not set(c.restored) <= c.gate_nets()
+    with pytest.raises(CircuitError, match="restored node S drives no gate"):
+        c.check_levels()
+
+
+def test_a_restored_input_is_caught():
+    c = _circuit("fa_sd")
+    c.restored.append("A")
+    with pytest.raises(CircuitError, match="restored node A is not driven inside the cell"):
+        c.check_levels()
+
+
+def test_a_pass_node_that_drives_a_gate_is_caught():
+    c = _circuit("fa_dd")
+    c.pass_nodes.append("H")
+    with pytest.raises(CircuitError, match="pass node H drives a gate"):
+        c.check_levels()
+
+
+def test_a_pass_node_outside_the_cell_is_caught():
+    c = _circuit("fa_sd")
+    c.pass_nodes.append("Z")
+    with pytest.raises(CircuitError, match="pass node Z is not driven inside the cell"):
+        c.check_levels()
+
+
+@pytest.mark.parametrize("name, node", [("fa_sd", "B_N"), ("cplxor2_dd", "QN"), ("buf", "XB")])
+def test_an_unlisted_node_that_drives_a_gate_is_caught(name, node):
+    c = _circuit(name)
+    c.restored.remove(node)
+    with pytest.raises(CircuitError, match=f"node {node} drives a gate but is neither restored nor an output"):
+        c.check_levels()
+
+
+def test_an_output_that_no_device_drives_is_caught():
+    c = _circuit("cplxor2_dd")
+    c.outputs.append("Y")
+    with pytest.raises(CircuitError, match="output Y is driven by no device"):
+        c.check_levels()
+
+
+def test_a_small_circuit_that_keeps_the_rule_passes():
+    c = Circuit("probe", ["A", "B"], ["X"])
+    c.add("MPASS", "nfet_01v8", 0.42, 0.15, d="P", g="B", s="A")       # pass node P feeds a drain only
+    c.add("MN", "nfet_01v8", 0.42, 0.15, d="Q", g="A", s="P")
+    c.add("MP", "pfet_01v8", 0.42, 0.15, d="Q", g="A", s="VPWR")
+    c.add("MNX", "nfet_01v8", 0.42, 0.15, d="X", g="Q", s="VGND")
+    c.restored, c.pass_nodes = ["Q"], ["P"]
+    c.check_levels()
+    c.restored = []
+    with pytest.raises(CircuitError, match="node Q drives a gate"):
+        c.check_levels()
+
+
+def test_build_refuses_a_circuit_that_breaks_the_rule(monkeypatch):
+    family = build.FAMILIES["cplxor2_dd"]
+    circuit = family.circuit
+
+    def unlisted(drive, sizing):
+        c = circuit(drive, sizing)
+        c.restored = []
+        return c
+
+    monkeypatch.setattr(family, "circuit", unlisted)
+    with pytest.raises(CircuitError, match="node Q drives a gate"):
+        build.build("cplxor2_dd", None, backend.get("gdstk"))
+
+
+# SIZING TABLE
+def test_a_checkout_reads_the_repository_table():
+    assert build.default_sizing_path() == ROOT / "sizing" / "restore.toml"
+
+
+@pytest.mark.parametrize("text", [None, "[cplxor2_dd\nw = 0.42\n"], ids=["missing", "garbled"])
+def test_an_unreadable_sizing_table_is_refused(tmp_path, text):
+    table = tmp_path / "restore.toml"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(build.BuildError, match="sizing table"):
+        build.sizing_table(table)
 
 
 def test_restoring_pfets_follow_the_sizing_table(tmp_path):

@@ -1,25 +1,39 @@
 """Build one cell, or every cell, into its views."""
 
 import os
+import shutil
 import tempfile
 import tomllib
 from pathlib import Path
+
+import gdstk
 
 from . import backend as backends
 from . import views
 from .cells import FAMILIES
 
-ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
 
 
 class BuildError(RuntimeError):
     pass
 
 
+def default_sizing_path():
+    """The repository's sizing/restore.toml in a checkout, else the copy packaged in the wheel."""
+    if HERE.parent.name == "src" and (ROOT / "pyproject.toml").is_file():
+        return ROOT / "sizing" / "restore.toml"
+    return HERE / "sizing" / "restore.toml"
+
+
 def sizing_table(path=None):
-    path = Path(path or ROOT / "sizing" / "restore.toml")
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    path = Path(path or default_sizing_path())
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BuildError(f"sizing table '{path}' cannot be read: {error}") from error
 
 
 def catalogue():
@@ -42,6 +56,7 @@ def build(name, drive=None, backend=None, sizing=None):
     family, drive = resolve(name, drive)
     drawer = backend if backend is not None else backends.get()
     circuit = family.circuit(drive, sizing or sizing_table())
+    circuit.check_levels()
     layout = family.layout(circuit, drawer)
     return family, circuit, layout
 
@@ -49,50 +64,106 @@ def build(name, drive=None, backend=None, sizing=None):
 def cell_views(name, drive=None, backend=None):
     family, circuit, layout = build(name, drive, backend)
     return circuit, {
-        "gds": layout,
+        "gds": views.gds_library(layout),
         "spice": circuit.spice(),
         "lef": views.lef(circuit, layout, family),
         "v": views.verilog(circuit, family),
     }
 
 
-def write_cell(name, drive, directory, backend=None):
-    """Write NAME.gds, .spice, .lef and .v into directory; nothing is left on failure."""
+# OUTPUT FOLDER
+def _missing_folders(directory):
+    """The folders that must be made for directory, innermost first; refuses a path that cannot be."""
+    missing = []
+    probe = directory
+    try:
+        while not probe.exists():
+            missing.append(probe)
+            probe = probe.parent
+        usable = probe.is_dir() and os.access(probe, os.W_OK | os.X_OK)
+    except OSError as error:
+        raise BuildError(f"output folder '{directory}' cannot be made: {error.strerror}") from error
+    if not probe.is_dir():
+        raise BuildError(f"output folder '{directory}' cannot be made: '{probe}' is a file")
+    if not usable:
+        raise BuildError(f"output folder '{directory}' cannot be written: '{probe}' is not writable")
+    return missing
+
+
+def _make_folder(directory):
+    """Create directory and its missing parents; returns the folders made, outermost first."""
+    created = []
+    try:
+        for folder in reversed(_missing_folders(directory)):
+            folder.mkdir()
+            created.append(folder)
+    except OSError as error:
+        _remove(created)
+        raise BuildError(f"output folder '{directory}' cannot be made: {error.strerror}") from error
+    return created
+
+
+def _remove(created):
+    if created:
+        shutil.rmtree(created[0], ignore_errors=True)
+
+
+def _write(directory, files):
+    """Write files, a map from a path under directory to its text or gdstk library.
+
+    Every file is written into a scratch folder inside directory and moved into place only when all
+    are written, so a failure while writing leaves no file in directory. A folder that this call
+    made is removed again on any failure.
+    """
     directory = Path(directory)
-    if not directory.is_dir():
-        raise BuildError(f"output folder '{directory}' does not exist")
-    if not os.access(directory, os.W_OK):
-        raise BuildError(f"output folder '{directory}' is not writable")
-    circuit, made = cell_views(name, drive, backend)
-    written = []
-    with tempfile.TemporaryDirectory(dir=directory) as scratch:
-        for kind, content in made.items():
-            path = Path(scratch) / f"{circuit.name}.{kind}"
-            if kind == "gds":
-                views.gds_library(content).write_gds(str(path))
-            else:
-                path.write_text(content)
-        for kind in made:
-            final = directory / f"{circuit.name}.{kind}"
-            os.replace(Path(scratch) / f"{circuit.name}.{kind}", final)
-            written.append(final)
+    created = _make_folder(directory)
+    try:
+        with tempfile.TemporaryDirectory(dir=directory, prefix=".alduo-") as scratch:
+            for relative, content in files.items():
+                path = Path(scratch) / relative
+                path.parent.mkdir(parents=True, exist_ok=True)
+                if isinstance(content, gdstk.Library):
+                    content.write_gds(str(path))
+                else:
+                    path.write_text(content)
+            written = []
+            for relative in files:
+                final = directory / relative
+                final.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(Path(scratch) / relative, final)
+                written.append(final)
+    except OSError as error:
+        _remove(created)
+        raise BuildError(f"cannot write into output folder '{directory}': {error}") from error
+    except BaseException:
+        _remove(created)
+        raise
     return written
 
 
+# CELL AND LIBRARY
+def write_cell(name, drive, directory, backend=None):
+    """Write NAME.gds, .spice, .lef and .v into directory, which is made if missing."""
+    _missing_folders(Path(directory))
+    circuit, made = cell_views(name, drive, backend)
+    return _write(directory, {f"{circuit.name}.{kind}": content for kind, content in made.items()})
+
+
 def write_all(out, backend=None):
-    """The library's views under out/: gds/, cells/, lef/ and verilog/."""
-    out = Path(out)
-    for sub in ("gds", "cells", "lef"):
-        (out / sub).mkdir(parents=True, exist_ok=True)
-    paths = []
+    """Every cell under out/: gds/NAME.gds, cells/NAME.spice and .v, lef/NAME.lef and the site LEF.
+
+    The file out/backend names the back-end that drew the cells.
+    """
+    _missing_folders(Path(out))
+    drawer = backend if backend is not None else backends.get()
+    files = {}
     for name, family in FAMILIES.items():
         for drive in family.DRIVES:
-            circuit, made = cell_views(name, drive, backend)
-            gds = out / "gds" / f"{circuit.name}.gds"
-            views.gds_library(made["gds"]).write_gds(str(gds))
-            (out / "cells" / f"{circuit.name}.spice").write_text(made["spice"])
-            (out / "cells" / f"{circuit.name}.v").write_text(made["v"])
-            (out / "lef" / f"{circuit.name}.lef").write_text(made["lef"])
-            paths.append(gds)
-    (out / "lef" / "alduo_site.lef").write_text(views.site_lef())
-    return paths
+            circuit, made = cell_views(name, drive, drawer)
+            files[f"gds/{circuit.name}.gds"] = made["gds"]
+            files[f"cells/{circuit.name}.spice"] = made["spice"]
+            files[f"cells/{circuit.name}.v"] = made["v"]
+            files[f"lef/{circuit.name}.lef"] = made["lef"]
+    files["lef/alduo_site.lef"] = views.site_lef()
+    files["backend"] = f"{drawer.name}\n"
+    return _write(out, files)

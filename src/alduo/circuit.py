@@ -8,6 +8,10 @@ PREFIX = "alduo__"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
+class CircuitError(ValueError):
+    pass
+
+
 @dataclass
 class Device:
     name: str
@@ -60,6 +64,33 @@ class Circuit:
 
     def gate_nets(self):
         return {dev.g for dev in self.devices}
+
+    def driven_nets(self):
+        """Nodes on a source or drain inside the cell, less the inputs and supplies."""
+        terminals = {net for dev in self.devices for net in (dev.d, dev.s)}
+        return terminals - set(self.inputs) - set(self.supplies)
+
+    def check_levels(self):
+        """Raise CircuitError where the restored, pass-node or output lists break the benches' rule."""
+        gates, driven = self.gate_nets(), self.driven_nets()
+        faults = []
+        for node in self.restored:
+            if node not in driven:
+                faults.append(f"restored node {node} is not driven inside the cell")
+            elif node not in gates:
+                faults.append(f"restored node {node} drives no gate")
+        for node in self.pass_nodes:
+            if node not in driven:
+                faults.append(f"pass node {node} is not driven inside the cell")
+            elif node in gates:
+                faults.append(f"pass node {node} drives a gate, so it must be restored")
+        for node in sorted((gates & driven) - set(self.restored) - set(self.outputs)):
+            faults.append(f"node {node} drives a gate but is neither restored nor an output")
+        for node in self.outputs:
+            if node not in driven:
+                faults.append(f"output {node} is driven by no device")
+        if faults:
+            raise CircuitError(f"{self.name}: " + "; ".join(faults))
 
     def transistors(self):
         return sum(dev.fingers for dev in self.devices)

@@ -1,9 +1,21 @@
 # Bench plan: restored nodes
 
 A restored node drives a gate, so the spread benches hold it to `restore_level` x VDD within
-`restore_window_ns`. An inner pass-tree node that feeds only sources and drains sits near
-VDD - Vtn and is not held to that level. Each circuit carries both lists (`Circuit.restored` and
-`Circuit.pass_nodes`), and `tests/test_cells.py` checks that every restored node drives a gate.
+`restore_window_ns`, as they hold every output. An inner pass-tree node that feeds only sources
+and drains sits near VDD - Vtn and is not held to that level. Each circuit carries both lists
+(`Circuit.restored` and `Circuit.pass_nodes`).
+
+A node is driven inside the cell when it is the source or drain of one of the cell's devices and is
+neither an input nor a supply. `Circuit.check_levels` runs on every circuit that `alduo` builds and
+refuses the cell unless:
+
+- every restored node is driven inside the cell and drives a gate,
+- every pass node is driven inside the cell and drives no gate,
+- every node driven inside the cell that drives a gate is restored or is an output,
+- every output is driven inside the cell.
+
+A driven node that feeds only sources and drains with full swing, such as A_N of fa_sd_1, needs
+neither list.
 
 | cell | restored nodes | inner pass-tree nodes |
 |---|---|---|
