@@ -12,7 +12,9 @@ lib: cells extract
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e ".[pdkmaster,test]"
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	$(VENV)/bin/pip install --quiet -e ".[pdkmaster]" \
+		|| echo "install: PDKMaster cannot be installed, so the cells will be drawn with gdstk"
 	touch $@
 
 install: $(VENV)/.installed
@@ -21,7 +23,8 @@ build:
 	mkdir -p build
 
 cells: install | build
-	$(STAGE) cells-pdkmaster env ALDUO_BACKEND=pdkmaster $(ALDUO) cells -o build
+	$(STAGE) cells $(ALDUO) cells -o build
+	@echo "cells: build/ was drawn with $$(cat build/backend)"
 	$(STAGE) cells-gdstk env ALDUO_BACKEND=gdstk $(ALDUO) cells -o build/gdstk
 
 extract: cells
@@ -34,7 +37,7 @@ signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef
 
 signoff: lib
-	$(STAGE) signoff bash -o pipefail -c '$(SIGNOFF) | tee build/signoff.txt'
+	$(STAGE) signoff bash -o pipefail -c 'backend=$$(cat build/backend) && $(SIGNOFF) -D backend=$$backend | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff-gdstk signoff
