@@ -73,7 +73,7 @@ def cell_views(name, drive=None, backend=None):
 
 # OUTPUT FOLDER
 def _missing_folders(directory):
-    """The folders that must be made for directory, innermost first; refuses a path that cannot be."""
+    """The folders to make for directory, innermost first; refuses a path that cannot be made or written."""
     missing = []
     probe = directory
     try:
@@ -150,7 +150,7 @@ def write_cell(name, drive, directory, backend=None):
 
 
 def write_all(out, backend=None):
-    """Every cell under out/: gds/NAME.gds, cells/NAME.spice and .v, lef/NAME.lef and the site LEF.
+    """Write every cell under out/: gds/NAME.gds, cells/NAME.spice and .v, lef/NAME.lef and the site LEF.
 
     The file out/backend names the back-end that drew the cells.
     """
