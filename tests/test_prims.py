@@ -5,6 +5,7 @@ import sys
 import pytest
 
 from alduo import backend, tech
+from alduo.geometry import Rect
 from alduo.prims import FingeredFet, PrimitiveError, ViaStack, WellTap
 
 BACKENDS = [backend.get(name) for name in backend.NAMES]
@@ -30,6 +31,11 @@ def test_least_sizes_are_accepted(drawer):
 @pytest.mark.parametrize("kwargs, words", [
     (dict(model="nfet_01v8", w=0.41, l=0.15, fingers=1), "0.41"),
     (dict(model="nfet_01v8", w=1.0, l=0.14, fingers=1), "0.14"),
+    (dict(model="nfet_01v8", w=0.418, l=0.15, fingers=1), r"0\.418 um is under 0\.42 um \(difftap\.2"),
+    (dict(model="nfet_01v8", w=1.0, l=0.148, fingers=1), r"0\.148 um is under 0\.15 um \(poly\.1a"),
+    (dict(model="nfet_01v8", w=0.4225, l=0.15, fingers=1), r"0\.4225 um is off the 5 nm grid \(x\.1b\)"),
+    (dict(model="nfet_01v8", w=1.0, l=0.1525, fingers=1), r"0\.1525 um is off the 5 nm grid \(x\.1b\)"),
+    (dict(model="nfet_01v8", w="1.0", l=0.15, fingers=1), "number"),
     (dict(model="nfet_01v8", w=1.0, l=0.15, fingers=0), "fingers"),
     (dict(model="nokit_fet", w=1.0, l=0.15, fingers=1), "nokit_fet"),
 ])
@@ -38,12 +44,94 @@ def test_invalid_parameters_are_refused(kwargs, words):
         FingeredFet(backend=backend.get("gdstk"), **kwargs)
 
 
-def test_refusal_comes_before_any_back_end_is_loaded(monkeypatch):
+@pytest.mark.parametrize("w, l", [(0.41, 0.15), (0.418, 0.15), (1.0, 0.148), (0.4225, 0.15)])
+def test_refusal_comes_before_any_back_end_is_loaded(monkeypatch, w, l):
     def explode(*args, **kwargs):
         raise AssertionError("drawn before the check")
     monkeypatch.setattr(backend, "get", explode)
     with pytest.raises(PrimitiveError):
-        FingeredFet("nfet_01v8", w=0.41, l=0.15, fingers=1)
+        FingeredFet("nfet_01v8", w=w, l=l, fingers=1)
+
+
+def _gates(fet):
+    """Each gate as (x0, x1, y0, y1): poly over diffusion."""
+    diff = [r for r in fet.shapes.rects if r.layer == "diff"]
+    y0, y1 = min(r.y0 for r in diff), max(r.y1 for r in diff)
+    return sorted({(r.x0, r.x1, r.y0, r.y1) for r in fet.shapes.rects if r.layer == "poly"}), (y0, y1)
+
+
+@pytest.mark.parametrize("drawer", BACKENDS, ids=backend.NAMES)
+@pytest.mark.parametrize("model", list(tech.MODELS))
+@pytest.mark.parametrize("w, l", [(0.425, 0.15), (1.0, 0.155), (0.425, 0.155), (0.42, 0.5)])
+def test_legal_sizes_are_drawn_exactly(drawer, model, w, l):
+    fet = FingeredFet(model, w=w, l=l, fingers=3, backend=drawer)
+    gates, (d0, d1) = _gates(fet)
+    assert d1 - d0 == tech.exact_nm(w)
+    assert len(gates) == 3
+    for x0, x1, y0, y1 in gates:
+        assert x1 - x0 == tech.exact_nm(l)
+        assert d0 - y0 >= tech.RULES["poly.8"] and y1 - d1 >= tech.RULES["poly.8"]
+    for r in fet.shapes.rects:
+        assert all(v % tech.GRID == 0 for v in (r.x0, r.y0, r.x1, r.y1)), r
+    assert fet.devices == [(model, tech.exact_nm(w), tech.exact_nm(l))] * 3
+
+
+@pytest.mark.parametrize("drawer", BACKENDS, ids=backend.NAMES)
+@pytest.mark.parametrize("model", ["nfet_01v8_lvt", "pfet_01v8_hvt"])
+def test_threshold_layer_encloses_every_gate(drawer, model):
+    layer, rule = tech.MODELS[model]["vt"]
+    enc = tech.RULES[rule]
+    fet = FingeredFet(model, w=0.425, l=0.155, fingers=2, backend=drawer)
+    gates, (d0, d1) = _gates(fet)
+    cover = [r for r in fet.shapes.rects if r.layer == layer]
+    for x0, x1, _, _ in gates:
+        assert any(c.x0 <= x0 - enc and c.x1 >= x1 + enc and c.y0 <= d0 - enc and c.y1 >= d1 + enc
+                   for c in cover), (layer, x0, x1)
+
+
+def test_standard_models_draw_no_threshold_layer():
+    for drawer in BACKENDS:
+        for model in ("nfet_01v8", "pfet_01v8"):
+            fet = FingeredFet(model, w=0.42, l=0.15, backend=drawer)
+            assert not {"lvtn", "hvtp"} & {r.layer for r in fet.shapes.rects}
+
+
+def test_both_back_ends_agree_on_diffusion_and_gates():
+    for model in tech.MODELS:
+        a, b = (FingeredFet(model, w=0.425, l=0.155, fingers=2, backend=d) for d in BACKENDS)
+        assert _gates(a) == _gates(b)
+        assert a.abutment == b.abutment
+
+
+@pytest.mark.parametrize("kwargs, words", [
+    (dict(kind="p", w=0.165, h=0.69), r"under 0\.17 um \(licon\.1"),
+    (dict(kind="p", w=0.17, h=0.40), r"under 0\.41 um \(licon\.7"),
+    (dict(kind="p", w=0.17, h=0.41), r"under 0\.07011 um2 \(nsd\.10b"),
+    (dict(kind="n", w=0.1725, h=0.69), r"off the 5 nm grid \(x\.1b\)"),
+])
+def test_taps_that_break_a_rule_are_refused(kwargs, words):
+    with pytest.raises(PrimitiveError, match=words):
+        WellTap(backend=backend.get("gdstk"), **kwargs)
+
+
+def test_least_tap_area_is_accepted_and_is_the_default_height():
+    for h in (0.415, None):
+        tap = WellTap("p", 0.17, h, backend=backend.get("gdstk"))
+        assert [r for r in tap.shapes.rects if r.layer == "tap"] == [Rect("tap", 0, 0, 170, 415)]
+    tap = WellTap("n", 0.3, backend=backend.get("gdstk"))
+    assert [(r.width, r.height) for r in tap.shapes.rects if r.layer == "tap"] == [(300, 410)]
+
+
+@pytest.mark.parametrize("drawer", BACKENDS, ids=backend.NAMES)
+@pytest.mark.parametrize("top", ["met1", "met2"])
+def test_single_via_stack_meets_every_least_area(drawer, top):
+    stack = ViaStack("li1", top, backend=drawer)
+    for layer, rule in ViaStack.AREA.items():
+        pads = stack.shapes.on(layer)
+        if layer == "met2" and top == "met1":
+            assert not pads
+            continue
+        assert max(r.width * r.height for r in pads) >= tech.RULES[rule], layer
 
 
 def test_long_gate_takes_a_wider_pitch():

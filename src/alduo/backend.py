@@ -2,9 +2,10 @@
 
 import os
 import sys
+from fractions import Fraction
 
 from . import tech
-from .geometry import Rect
+from .geometry import Rect, span
 
 NAMES = ("pdkmaster", "gdstk")
 
@@ -44,16 +45,12 @@ class GdstkBackend:
         end = rules["licon.1"] // 2 + rules["licon.5a"]
         last = fingers * pitch
         rects = [Rect("diff", -end, 0, last + end, w)]
-        for k in range(fingers):
-            gx = pitch // 2 + k * pitch
-            rects.append(Rect("poly", gx - l // 2, -rules["poly.8"], gx + l - l // 2, w + rules["poly.8"]))
+        gates = [span(pitch // 2 + k * pitch, l) for k in range(fingers)]
+        for x0, x1 in gates:
+            rects.append(Rect("poly", x0, -rules["poly.8"], x1, w + rules["poly.8"]))
         enc = rules["nsd.5a"]
         rects.append(Rect(implant, -end - enc, -enc, last + end + enc, w + enc))
-        if tech.MODELS[model]["lvt"]:
-            lenc = rules["lvtn.4b"]
-            rects.append(Rect("lvtn", pitch // 2 - l // 2 - lenc, -lenc,
-                              last - pitch // 2 + l - l // 2 + lenc, w + lenc))
-        return rects
+        return rects + _threshold(model, w, gates)
 
     def diff_contacts(self, x, length):
         """A column of licons with their li1 strip, on diffusion from y = 0 to length."""
@@ -107,10 +104,13 @@ class GdstkBackend:
                 Rect("met1", x - ex, y - ey, x + ex, y + ey)]
 
     def via(self, x, y):
-        half = 75
+        rules = tech.RULES
+        half = rules["via.1a"] // 2
+        m1x, m1y = half + rules["via.4a"], half + rules["via.5a"]
+        m2x, m2y = half + rules["m2.4"], half + rules["m2.5"]
         return [Rect("via", x - half, y - half, x + half, y + half),
-                Rect("met1", x - half - 55, y - half - 85, x + half + 55, y + half + 85),
-                Rect("met2", x - half - 55, y - half - 85, x + half + 55, y + half + 85)]
+                Rect("met1", x - m1x, y - m1y, x + m1x, y + m1y),
+                Rect("met2", x - m2x, y - m2y, x + m2x, y + m2y)]
 
 
 class PdkmasterBackend(GdstkBackend):
@@ -118,7 +118,8 @@ class PdkmasterBackend(GdstkBackend):
 
     name = "pdkmaster"
     MASKS = {"difftap": "diff", "poly": "poly", "licon": "licon1", "li": "li1", "mcon": "mcon",
-             "m1": "met1", "via": "via", "m2": "met2", "nsdm": "nsdm", "psdm": "psdm", "lvtn": "lvtn"}
+             "m1": "met1", "via": "via", "m2": "met2", "nsdm": "nsdm", "psdm": "psdm", "lvtn": "lvtn",
+             "hvtp": "hvtp"}
 
     def __init__(self):
         from c4m.pdk import sky130
@@ -126,8 +127,10 @@ class PdkmasterBackend(GdstkBackend):
         self.fab = sky130.layoutfab
 
     def _rects(self, layout, dx=0, dy=0):
-        dx -= dx % tech.GRID
-        dy -= dy % tech.GRID
+        """The layout's shapes moved by (dx, dy) nm, which may be half a nanometre.
+
+        Each edge is summed exactly and must land on the grid, so that nothing is rounded.
+        """
         out = []
         for mask_shape in layout.polygons:
             layer = self.MASKS.get(mask_shape.mask.name)
@@ -135,16 +138,24 @@ class PdkmasterBackend(GdstkBackend):
                 continue
             for part in mask_shape.shape.pointsshapes:
                 b = part.bounds
-                out.append(Rect(layer, tech.nm(b.left) + dx, tech.nm(b.bottom) + dy,
-                                tech.nm(b.right) + dx, tech.nm(b.top) + dy))
+                edges = [_exact(b.left, dx), _exact(b.bottom, dy), _exact(b.right, dx), _exact(b.top, dy)]
+                if any(e is None for e in edges):
+                    raise BackendError(f"PDKMaster's {layer} shape {b} moved by ({dx}, {dy}) nm is off the "
+                                       f"{tech.GRID} nm grid (x.1b)")
+                out.append(Rect(layer, *edges))
         return out
 
     def fet_core(self, model, w, l, fingers, pitch):
         prim = self.prims[model]
         rects = []
-        for k in range(fingers):
+        gates = [span(pitch // 2 + k * pitch, l) for k in range(fingers)]
+        for low, _ in gates:
             finger = self.fab.layout_primitive(prim=prim, l=tech.um(l), w=tech.um(w))
-            rects += self._rects(finger, pitch // 2 + k * pitch, w // 2)
+            # The factory centres a finger on the origin, so its edges sit on half nanometres
+            rects += self._rects(finger, low + Fraction(l, 2), Fraction(w, 2))
+        # The factory's threshold implant reaches only 0.125 um past the ends of each gate, short
+        # of lvtn.4b and hvtp.3
+        rects += _threshold(model, w, gates)
         # Fingers only overlap where the pitch is short; the end contacts need the diffusion
         # carried out to the last source and drain column, which licon.5a sets.
         end = tech.RULES["licon.1"] // 2 + tech.RULES["licon.5a"]
@@ -155,7 +166,7 @@ class PdkmasterBackend(GdstkBackend):
         count = licon_count(length)
         kind_rects = self.fab.layout_primitive(prim=self.prims["licon"], bottom=self.prims["difftap"],
                                                bottom_implant=self.prims["nsdm"], rows=count, columns=1)
-        rects = [r for r in self._rects(kind_rects, x, length // 2) if r.layer in ("licon1", "li1")]
+        rects = [r for r in self._rects(kind_rects, x, _floor(length // 2)) if r.layer in ("licon1", "li1")]
         return rects
 
     def poly_contact(self, x, y):
@@ -172,7 +183,8 @@ class PdkmasterBackend(GdstkBackend):
             raise ValueError("tap too short for a contact")
         lay = self.fab.layout_primitive(prim=self.prims["licon"], bottom=self.prims["difftap"],
                                         bottom_implant=implant, rows=count, columns=1)
-        rects = [r for r in self._rects(lay, width // 2, height // 2) if r.layer in ("licon1", "li1")]
+        rects = [r for r in self._rects(lay, _floor(width // 2), _floor(height // 2))
+                 if r.layer in ("licon1", "li1")]
         rects.append(Rect("tap", 0, 0, width, height))
         enc = tech.RULES["nsd.5a"]
         rects.append(Rect(implant.name, -enc, -enc, width + enc, height + enc))
@@ -185,6 +197,28 @@ class PdkmasterBackend(GdstkBackend):
             rects = [Rect(r.layer, x - (r.y1 - y), y - (r.x1 - x), x + (r.y1 - y), y + (r.x1 - x))
                      if r.layer == "met1" else r for r in rects]
         return rects
+
+
+def _threshold(model, w, gates):
+    """The model's threshold layer over all its gates, with the enclosure of its rule."""
+    vt = tech.MODELS[model]["vt"]
+    if vt is None:
+        return []
+    layer, rule = vt
+    enc = tech.RULES[rule]
+    return [Rect(layer, gates[0][0] - enc, -enc, gates[-1][1] + enc, w + enc)]
+
+
+def _floor(value):
+    return value - value % tech.GRID
+
+
+def _exact(edge_um, offset_nm):
+    """An edge in um plus an offset in nm, as integer nm on the grid, or None."""
+    value = Fraction(round(edge_um * 1_000_000), 1000) + offset_nm
+    if value.denominator != 1 or value % tech.GRID:
+        return None
+    return int(value)
 
 
 _chosen = None

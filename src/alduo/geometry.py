@@ -34,6 +34,16 @@ def box(layer, cx, cy, width, height):
     return Rect(layer, cx - width // 2, cy - height // 2, cx + width - width // 2, cy + height - height // 2)
 
 
+def span(centre, length, grid=5):
+    """An interval of `length` about `centre`, its lower end rounded down to the grid.
+
+    A grid-aligned length then keeps both ends on the grid, where a centred odd half would not.
+    """
+    low = centre - length // 2
+    low -= low % grid
+    return low, low + length
+
+
 def distance(a, b):
     """Euclidean gap between two rectangles, 0 where they touch or overlap."""
     dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import tech
-from .geometry import Label, Rect, Shapes, distance
+from .geometry import Label, Rect, Shapes, distance, span
 from .prims import FingeredFet
 
 N_BASE = 400     # bottom of the nfet diffusion
@@ -126,15 +126,16 @@ class CellLayout:
         rects = []
         gx = [placed.x0 + g for g in fet.gate_x]
         for x in gx:
+            x0, x1 = span(x, l)
             if placed.partner is not None:
-                rects.append(Rect("poly", x - l // 2, hi, x + l - l // 2, placed.partner.diff_y[0]))
+                rects.append(Rect("poly", x0, hi, x1, placed.partner.diff_y[0]))
             elif placed.band == "n":
-                rects.append(Rect("poly", x - l // 2, hi, x + l - l // 2, pad_y))
+                rects.append(Rect("poly", x0, hi, x1, pad_y))
             else:
-                rects.append(Rect("poly", x - l // 2, pad_y, x + l - l // 2, lo))
+                rects.append(Rect("poly", x0, pad_y, x1, lo))
         bar = tech.RULES["poly.1a"]
         if len(gx) > 1:
-            rects.append(Rect("poly", gx[0] - l // 2, pad_y - bar // 2, gx[-1] + l - l // 2, pad_y + bar - bar // 2))
+            rects.append(Rect("poly", span(gx[0], l)[0], pad_y - bar // 2, span(gx[-1], l)[1], pad_y + bar - bar // 2))
         px = col_x(placed.pad_col)
         pad = [r for r in self.backend.poly_contact(px, pad_y) if r.layer == "poly"]
         return rects + pad
