@@ -5,7 +5,7 @@ STAGE := scripts/stage
 SIGNOFF := signoff run signoff/alduo.toml
 GDSTK := -D backend=gdstk -D out=build/gdstk
 
-.PHONY: lib test unit cells extract install signoff signoff-gdstk clean
+.PHONY: lib test unit cells prims extract install signoff signoff-gdstk clean
 
 lib: cells extract
 
@@ -23,6 +23,10 @@ build:
 cells: install | build
 	$(STAGE) cells-pdkmaster env ALDUO_BACKEND=pdkmaster $(ALDUO) cells -o build
 	$(STAGE) cells-gdstk env ALDUO_BACKEND=gdstk $(ALDUO) cells -o build/gdstk
+
+prims: install | build
+	$(STAGE) prims-pdkmaster env ALDUO_BACKEND=pdkmaster $(PYTHON) -m alduo.arrays -o build/prims
+	$(STAGE) prims-gdstk env ALDUO_BACKEND=gdstk $(PYTHON) -m alduo.arrays -o build/gdstk/prims
 
 extract: cells
 	$(STAGE) extract signoff extract signoff/alduo.toml
