@@ -5,7 +5,7 @@ STAGE := scripts/stage
 SIGNOFF := signoff run signoff/alduo.toml
 GDSTK := -D backend=gdstk -D out=build/gdstk
 
-.PHONY: lib test unit cells prims extract install signoff signoff-gdstk clean
+.PHONY: lib test unit cells prims extract install signoff signoff-gdstk signoff-prims clean
 
 lib: cells extract
 
@@ -27,9 +27,15 @@ cells: install | build
 	@echo "cells: build/ was drawn with $$(cat build/backend)"
 	$(STAGE) cells-gdstk env ALDUO_BACKEND=gdstk $(ALDUO) cells -o build/gdstk
 
-prims: install | build
-	$(STAGE) prims-pdkmaster env ALDUO_BACKEND=pdkmaster $(PYTHON) -m alduo.arrays -o build/prims
+prims: cells
+	$(STAGE) prims env ALDUO_BACKEND=$$(cat build/backend) $(PYTHON) -m alduo.arrays -o build/prims
 	$(STAGE) prims-gdstk env ALDUO_BACKEND=gdstk $(PYTHON) -m alduo.arrays -o build/gdstk/prims
+
+signoff-prims: prims
+	$(STAGE) signoff-prims bash -o pipefail -c 'signoff run signoff/prims.toml -D backend=$$(cat build/backend) | tee build/signoff-prims.txt'
+	tail -n 1 build/signoff-prims.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	$(STAGE) signoff-prims-gdstk bash -o pipefail -c 'signoff run signoff/prims.toml -D backend=gdstk -D out=build/gdstk/prims | tee build/signoff-prims-gdstk.txt'
+	tail -n 1 build/signoff-prims-gdstk.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 extract: cells
 	$(STAGE) extract signoff extract signoff/alduo.toml
@@ -44,7 +50,7 @@ signoff: lib
 	$(STAGE) signoff bash -o pipefail -c 'backend=$$(cat build/backend) && $(SIGNOFF) -D backend=$$backend | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: unit signoff-gdstk signoff
+test: unit signoff-gdstk signoff-prims signoff
 
 clean:
 	rm -rf build

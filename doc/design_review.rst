@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The library follows the plan in the shared architecture note. Two reviews of that plan found the
+The library follows the plan in the shared architecture note. Reviews of that plan found the
 faults below. The first table holds the twelve findings of the shared design review, the second
-the six cases of the second review (issue 5). Each row names the test or run that covers it, or,
+the six cases of the second review (issue 5), and the third the ten findings (13 to 22) that came
+from measuring the first cells, routing them in a trial block and trying c4m-flexcell. Each row names the test or run that covers it, or,
 where the part is not built yet, the issue or stage that will, and the matching row of
 ``signoff/pending``.
 
@@ -73,7 +74,7 @@ First review
      - low
      - 16 row cells give 1,024 ordered abutment pairs, over the 500 of an ordinary run.
      - The full set runs with ``signoff run --release`` before a release.
-     - Not run yet: three cells give 9 pairs today, all inside the ordinary run.
+     - Not run yet as a release run. With the five cells of today, signoff's ordinary abutment check placed 55 side-by-side junctions in 12 rows, inside its limit of 500.
    * - 12
      - low
      - Comparing sigma of 100 array instances with 30 runs within 30% fails a correct method about 5% of the time.
@@ -117,3 +118,69 @@ The cases were found by reading the plan. The status column gives what was done 
      - The kit comparison leaves out energy that CPL inputs deliver.
      - holds, not built yet, listed
      - A schematic run of cplxor2_dd_1 at tt (``studies/issue5/energy_tt.sp``) puts 16 to 20% of an edge's energy outside the cell's own VPWR. ``brief:case:input-energy``.
+
+Measured cells and the changed plan
+-----------------------------------
+
+These findings came from the extracted central cells, a trial place and route of them, a first
+use of the project as a new user would try it, and a trial of c4m-flexcell as the assembly base.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run that covers it
+   * - 13
+     - high
+     - Five pins (fa_sd_1 CI, CO and S_N, fa_dd_1 B_N and CI) were ringed by their own cell's met1, so OpenROAD's detailed router found no access point (DRT-0073).
+     - The cell router keeps a met1 escape beside every signal pin. ``alduo.access`` applies the router's rule (an L1M1_PR via on the pin and a 0.42 um met1 segment leaving it, both 0.14 um clear of the cell's own met1) to a LEF.
+     - ``tests/test_access.py``: its own cases, then every committed ``lef/*.lef``. The routed proof is ``make block`` (issue 9, ``brief:block:alduo_csa4``).
+   * - 14
+     - high
+     - With the least pull-ups the rail skew at ss, 1.60 V and -40 C is 123 to 139 ps before mismatch, so every spread row fails. The earlier 36 ps estimate came from a schematic at 10 fF.
+     - The estimate is withdrawn. The pull-ups and the output stage are sized together over the Liberty's load range, and the sizing study must first reproduce the measured skews.
+     - Not built yet: the spread rows (``alduo:spec:*-good``) and the sizing study's reproduction run (``brief:study:sizing``).
+   * - 15
+     - high
+     - Scaled from a one-instance deck, the spread rows and characterisation need 155 to 200 CPU minutes against 120.
+     - Decks set ``ngbehavior=hsa`` and ``ng_nomodcheck``, which halved the set-up of a 50-instance deck with identical results. CI's spread events hold the worst drive in about eight events.
+     - ``.ci/run`` prints every stage's time; the spread and characterisation stages measure their own cost when they land.
+   * - 16
+     - high
+     - max_transition had no owner, and at the 1.5 ns placeholder fa_sd_1 misses the 1 ns restore window at ss whatever the pull-up.
+     - The sizing study sets max_transition per input and corner, characterisation reads it, and the datasheet says so where it is under 500 ps.
+     - Not built yet: ``sizing/restore.toml`` limits (``brief:study:sizing``, ``brief:case:single-rail-slew``).
+   * - 17
+     - medium
+     - Every figure used 10 fF, but skew is worst at light load (fa_dd_1 at ss: 139, 118 and 63 ps at 5, 10 and 20 fF).
+     - Every spread instance runs at min_capacitance and at max_capacitance. The routed-skew check fails a net under min_capacitance.
+     - Not built yet: spread benches (``alduo:spec:*-good``) and the routed-skew check (``brief:case:routed-skew``).
+   * - 18
+     - medium
+     - A routed-skew gate would hold CI red at ss until the sizing study lands, two items later.
+     - The check runs in CI from the block item on, lists its skew misses and keeps its pending row until the study lands. Its other checks gate at once.
+     - Not built yet: ``make block`` (``brief:block:alduo_csa4``, ``brief:case:routed-skew``).
+   * - 19
+     - medium
+     - The leakage case points to pfet_01v8_hvt pull-ups, which no primitive could draw.
+     - FingeredFet draws pfet_01v8_hvt with hvtp on both back-ends.
+     - ``signoff/prims.toml``: the hvt arrays, the hvt sweep and ``prim_pfet_hvt_beside_svt`` pass drc and lvs on both back-ends; ``tests/test_prims.py``.
+   * - 20
+     - medium
+     - Legal sizes drew bad devices (w 0.425 broke poly.8 on PDKMaster, l 0.155 put gate edges off the 5 nm grid), and w 0.418 and l 0.148 were rounded up and accepted.
+     - Sizes under the minimum or off the grid are refused before any rounding, naming the rule. Every legal size is drawn as asked, and a size sweep joins the arrays.
+     - ``tests/test_prims.py`` (refusals, exact gate edges and poly extension on both back-ends); the sweep cells of ``signoff/prims.toml``.
+   * - 21
+     - medium
+     - c4m-flexcell cannot carry the template: li1 rails inside the cell, its own taps and no VPB or VNB, full-height pins off the grid, no npc from c4m-pdk-sky130 0.2.7 (every poly contact open in LVS), and a CPL XOR that needs a 6.12 um row.
+     - Devices and contacts come from c4m-pdk-sky130's layout factory, and cells are assembled by our own template and router. The README says so.
+     - The trial's signoff results are recorded in the shared review; no project test, because the project does not use c4m-flexcell.
+   * - 22
+     - low
+     - The datasheet margin was measured from the width where skew first fits, not from the smallest width that restores full swing.
+     - The margin is the chosen width less that base point.
+     - Not built yet: the sizing study's output (``brief:study:sizing``, ``brief:view:datasheet``).
