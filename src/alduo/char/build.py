@@ -1,5 +1,6 @@
 """alduo lib: characterise the listed cells at each corner and write one Liberty a corner."""
 
+import json
 import math
 import os
 import re
@@ -84,8 +85,10 @@ def characterise(specs, corners, folder, count=None, layout="load"):
         for spec in logic:
             record = found[(spec.name, name)]
             record["chosen"] = slowest_states(spec, record["screen"])
-            record["combos"] = sorted({(g, s) for (g, _, _), states in record["chosen"].items() for s in states},
-                                      key=lambda gs: (spec.inputs.index(gs[0].true), gs[1]))
+            record["reference"] = reference_states(spec, record["screen"])
+            picked = {(g, s) for (g, _, _), states in record["chosen"].items() for s in states}
+            picked |= set(record["reference"].items())
+            record["combos"] = sorted(picked, key=lambda gs: (spec.inputs.index(gs[0].true), gs[1]))
         for deck_key, walks in grid_decks(logic, found, name, layout):
             jobs.append(Job((name, deck_key), engine.simulate, entry.corner, folder / name / deck_key, walks))
     _run_all(jobs, count)
@@ -104,6 +107,30 @@ def grid_decks(logic, found, corner_name, layout):
         combos = found[(spec.name, corner_name)]["combos"]
         items = [(load, t, g, s) for load in spec.loads_ff for t in TRANSITIONS_NS for g, s in combos]
         yield f"{spec.name}-grid", [(spec, items)]
+
+
+def reference_states(spec, screen):
+    """For each group, the side state whose events switch the most outputs (the slowest of those on a tie).
+
+    Internal power is taken from the two events of this state, so that the shares of the outputs
+    that switch together add up to each event's energy.
+    """
+    out = {}
+    for group in spec.groups:
+        best = None
+        for state in engine.side_states(spec, group):
+            switching = max(len(_event_of(spec, group, state, d).outputs) for d in ("rise", "fall"))
+            slowest = max((result.delay[o] for (load, t, g, st, d), (event, result) in screen.items()
+                           if g == group and st == state for o in result.delay), default=0.0)
+            key = (switching, slowest)
+            if best is None or key > best[0]:
+                best = (key, state)
+        out[group] = best[1]
+    return out
+
+
+def _event_of(spec, group, state, direction):
+    return engine._event(spec, group, state, direction)
 
 
 def slowest_states(spec, screen):
@@ -131,23 +158,30 @@ def slowest_states(spec, screen):
 
 # TABLES
 def tables(spec, record, group, output, sense):
-    """Delay, slew and energy share at every grid point, in the slowest simulated side state there."""
+    """Delay and slew in the slowest simulated side state at every grid point, and the output's energy share
+    in the group's reference state."""
     shape = (len(TRANSITIONS_NS), len(spec.loads_ff))
     delay, slew, energy = np.zeros(shape), np.zeros(shape), np.zeros(shape)
     best = {}
+    shared = set()
     for (load, transition, g, state, direction), (event, result) in record["grid"].items():
         if g != group or dict(event.outputs).get(output) != sense:
             continue
         key = (TRANSITIONS_NS.index(transition), spec.loads_ff.index(load))
         if key not in best or result.delay[output] > best[key][0]:
-            best[key] = (result.delay[output], result.slew[output], result.energy / len(event.outputs))
+            best[key] = (result.delay[output], result.slew[output])
+        if state == record["reference"][group]:
+            energy[key] = result.energy / len(event.outputs)
+            shared.add(key)
     for ti in range(shape[0]):
         for li in range(shape[1]):
             if (ti, li) not in best:
                 raise RuntimeError(f"{spec.name}: no {sense} of {output} when {group.true} moves "
                                    f"at {TRANSITIONS_NS[ti]} ns, {spec.loads_ff[li]} fF")
-            delay[ti, li], slew[ti, li], energy[ti, li] = best[(ti, li)]
-    return delay, slew, energy
+            delay[ti, li], slew[ti, li] = best[(ti, li)]
+    if shared and len(shared) != shape[0] * shape[1]:
+        raise RuntimeError(f"{spec.name}: the reference state of {group.true} lacks grid points")
+    return delay, slew, energy if shared else None
 
 
 def sense_of(spec, group, rail, output):
@@ -231,7 +265,7 @@ def cell_group(spec, record, corner, area, min_cap_pf):
                     timing.groups.append(liberty._table(kind, liberty.DELAY_TEMPLATE, TRANSITIONS_NS,
                                                         spec.loads_ff, values_s=made[sense_name][part]))
                 pin.groups.append(timing)
-            if sense_of(spec, group, group.true, output) is not None:
+            if made["rise"][2] is not None and made["fall"][2] is not None:
                 power = Group("internal_power", [], [Attribute("related_pin", EscapedString(group.true))])
                 for kind, sense_name in (("rise_power", "rise"), ("fall_power", "fall")):
                     power.groups.append(liberty._table(kind, liberty.POWER_TEMPLATE, TRANSITIONS_NS,
@@ -239,6 +273,27 @@ def cell_group(spec, record, corner, area, min_cap_pf):
                 pin.groups.append(power)
         cell.groups.append(pin)
     return cell
+
+
+def reference_events(specs, found, corner_name):
+    """The measured energy of each reference event, for the check that the output shares add up to it."""
+    out = {"generator": HEADER, "transitions_ns": list(TRANSITIONS_NS), "cells": {}}
+    for spec in specs:
+        if not spec.inputs:
+            continue
+        record = found[(spec.name, corner_name)]
+        cell = {"loads_ff": list(spec.loads_ff), "events": []}
+        for group, state in record["reference"].items():
+            for (load, transition, g, st, direction), (event, result) in sorted(
+                    record["grid"].items(), key=lambda item: (item[0][0], item[0][1], item[0][4])):
+                if g != group or st != state:
+                    continue
+                cell["events"].append({"pin": group.true, "direction": direction, "state": dict(state),
+                                       "transition_ns": transition, "load_ff": load,
+                                       "energy_fj": round(result.energy * 1e15, 6),
+                                       "outputs": dict(event.outputs)})
+        out["cells"][spec.name] = cell
+    return out
 
 
 def lef_area(path):
@@ -270,8 +325,54 @@ def write_libraries(specs, found, corners, lef_dir, out_dir):
             record = found.get((spec.name, name), {})
             cells.append(cell_group(spec, record, entry.corner, lef_area(Path(lef_dir) / f"{spec.name}.lef"), min_cap))
         lib_name = Path(entry.lib).stem
-        lib = liberty.library(lib_name, entry.corner, cells, TRANSITIONS_NS, specs[0].loads_ff)
+        lib = liberty.library(lib_name, entry.corner, cells, TRANSITIONS_NS, grid.loads_ff(None))
         path = out_dir / Path(entry.lib).name
         liberty.write(path, lib, HEADER)
         written.append(path)
+        events_path = path.with_suffix(".events.json")
+        events_path.write_text(json.dumps(reference_events(specs, found, name), indent=1) + "\n")
+        written.append(events_path)
+    return written
+
+
+# ALDUO LIB
+class LibError(RuntimeError):
+    pass
+
+
+def library_specs(extracted, names=None):
+    """Every cell of the library, or those named, with its extracted netlist."""
+    from .. import build as cells
+    specs = []
+    for short, family in cells.FAMILIES.items():
+        for drive in family.DRIVES:
+            circuit = family.circuit(drive, cells.sizing_table())
+            if names and circuit.name not in names and short not in names:
+                continue
+            netlist = Path(extracted) / f"{circuit.name}.spice"
+            if not netlist.is_file():
+                raise LibError(f"no extracted netlist {netlist}; run 'signoff extract signoff/alduo.toml' first")
+            specs.append(cell_spec(short, family, circuit, netlist))
+    if names and len(specs) < len(names):
+        raise LibError(f"unknown cells among {', '.join(names)}")
+    return specs
+
+
+def run_lib(corner_names, out, extracted, lef, limits, work, names=None, count=None):
+    corners = grid.corners(limits)
+    missing = [c for c in corner_names if c not in corners]
+    if missing:
+        raise LibError(f"no corner {', '.join(missing)} in {limits}; it has {', '.join(corners)}")
+    corners = {c: corners[c] for c in corner_names}
+    specs = library_specs(extracted, names)
+    count = count or workers()
+    _progress(f"{len(specs)} cells at {', '.join(corners)} with {count} workers")
+    start = time.time()
+    found, costs = characterise(specs, corners, work, count)
+    written = write_libraries(specs, found, corners, lef, out)
+    report = Path(out) / "cost.txt"
+    lines = [f"{corner}\t{deck}\t{instances}\t{cpu:.1f}" for corner, deck, instances, cpu in costs]
+    report.write_text("corner\tdeck\tinstances\tcpu_s\n" + "\n".join(lines) + "\n")
+    total = sum(cpu for *_, cpu in costs)
+    _progress(f"{len(costs)} decks, {total:.0f} CPU s, {time.time() - start:.0f} s wall; costs in {report}")
     return written
