@@ -64,12 +64,11 @@ def characterise(specs, corners, folder, count=None, layout="load"):
     # SIDE STATES AND LEAKAGE
     jobs = []
     for name, entry in corners.items():
-        walks = []
         for spec in logic:
             items = [(spec.loads_ff[li], TRANSITIONS_NS[ti], g, s)
                      for ti, li in SCREEN for g in spec.groups for s in engine.side_states(spec, g)]
-            walks.append((spec, items))
-        jobs.append(Job((name, "screen"), engine.simulate, entry.corner, folder / name / "screen", walks))
+            jobs.append(Job((name, f"{spec.name}-screen"), engine.simulate, entry.corner,
+                            folder / name / f"{spec.name}-screen", [(spec, items)]))
         jobs.append(Job((name, "leakage"), engine.leakage, entry.corner, folder / name / "leakage", logic))
     _run_all(jobs, count)
     for job in jobs:
@@ -219,6 +218,13 @@ def capacitances(spec, record):
     return out
 
 
+def capacitance(charges):
+    """The one value that lies closest, as a ratio, to every measured charge over swing."""
+    if not charges or min(charges) <= 0:
+        raise ValueError(f"charges over swing must be positive, not {charges}")
+    return math.sqrt(min(charges) * max(charges))
+
+
 def dual_rail_outputs(spec):
     return [o for o in spec.outputs if o.endswith("_N") and o[:-2] in spec.outputs] + \
            [o for o in spec.outputs if o + "_N" in spec.outputs]
@@ -239,7 +245,7 @@ def cell_group(spec, record, corner, area, min_cap_pf):
         values = caps[rail]
         pin = Group("pin", [rail], [
             Attribute("direction", "input"),
-            Attribute("capacitance", round(math.sqrt(min(values) * max(values)) * 1e12, 6)),
+            Attribute("capacitance", round(capacitance(values) * 1e12, 6)),
             Attribute("max_transition", max(TRANSITIONS_NS)),
             Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")])
         cell.groups.append(pin)
@@ -318,7 +324,7 @@ def write_libraries(specs, found, corners, lef_dir, out_dir):
                 if group.complement:
                     for rail in group.rails:
                         values = caps[rail]
-                        dual_caps.append(math.sqrt(min(values) * max(values)) * 1e12)
+                        dual_caps.append(capacitance(values) * 1e12)
         min_cap = min(dual_caps) if dual_caps else 0.0
         cells = []
         for spec in specs:

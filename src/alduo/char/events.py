@@ -1,6 +1,7 @@
 """Input events of a cell: which rail pair moves, the side state, and the outputs that switch."""
 
 from dataclasses import dataclass
+from functools import lru_cache
 from itertools import product
 
 
@@ -60,6 +61,12 @@ def rail_values(groups_, values):
 
 def events(inputs, function):
     """Every single-pair transition of the truth table, in a fixed order."""
+    return list(_events(tuple(inputs), tuple(sorted(function.items()))))
+
+
+@lru_cache(maxsize=None)
+def _events(inputs, function_items):
+    function = dict(function_items)
     listed = groups(inputs)
     found = []
     for group in listed:

@@ -9,12 +9,20 @@ class MeasureError(RuntimeError):
 
 def crossing(time, values, level, after, rising, before=None):
     """The first time after `after` that `values` crosses `level` in the given sense, linearly interpolated."""
-    lo = np.searchsorted(time, after)
-    hi = len(time) if before is None else np.searchsorted(time, before, side="right")
-    for i in range(max(lo, 1), hi):
-        a, b = values[i - 1] - level, values[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            return time[i - 1] + (time[i] - time[i - 1]) * a / (a - b)
+    lo = max(int(np.searchsorted(time, after)), 1)
+    hi = len(time) if before is None else min(int(np.searchsorted(time, before, side="right")) + 1, len(time))
+    if hi <= lo:
+        return None
+    a = values[lo - 1:hi - 1] - level
+    b = values[lo:hi] - level
+    hits = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    for hit in hits:
+        i = lo + int(hit)
+        a_i, b_i = values[i - 1] - level, values[i] - level
+        when = float(time[i - 1] + (time[i] - time[i - 1]) * a_i / (a_i - b_i))
+        if when < after:
+            continue
+        return when if before is None or when <= before else None
     return None
 
 

@@ -12,6 +12,7 @@ SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "se
 OPTIONS = ".option klu method=gear reltol=1e-4 trtol=1"
 SWITCH_MODEL = ".model alduo_loadsw sw vt=0.5 vh=0.1 ron=1 roff=1e12"
 SWITCH_S = 10e-12
+MAX_STEP = "100p"         # the time step stays adaptive; this only caps it in quiet stretches
 
 
 class SimulationError(RuntimeError):
@@ -90,7 +91,7 @@ def deck(title, netlists, corner, instances, stop, gmin=None):
             lines += _loads(f"{k}_{out.lower()}", node[out], inst.loads)
             saves.append(f"v({node[out]})")
     lines += [".control", "set filetype=binary", f"save {' '.join(saves)}",
-              f"tran 10p {stop:.6g} 0 100p", "write out.raw", "quit", ".endc", ".end"]
+              f"tran 10p {stop:.6g} 0 {MAX_STEP}", "write out.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
