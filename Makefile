@@ -5,9 +5,9 @@ STAGE := scripts/stage
 SIGNOFF := signoff run signoff/alduo.toml
 GDSTK := -D backend=gdstk -D out=build/gdstk
 
-.PHONY: lib test unit cells prims extract install signoff signoff-gdstk signoff-prims clean
+.PHONY: lib test unit cells prims extract liberty install signoff signoff-gdstk signoff-prims clean
 
-lib: cells extract
+lib: cells extract liberty
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -39,6 +39,9 @@ signoff-prims: prims
 
 extract: cells
 	$(STAGE) extract signoff extract signoff/alduo.toml
+
+liberty: extract
+	$(STAGE) liberty $(ALDUO) lib
 
 unit: install | build
 	$(STAGE) pytest $(PYTHON) -m pytest -q tests

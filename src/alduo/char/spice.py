@@ -150,5 +150,5 @@ def read_raw(path):
     body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
     if body.size != count * points:
         raise SimulationError(f"{path} holds {body.size} values, not {count} x {points}")
-    table = body.reshape(points, count)
-    return {name: table[:, k] for k, name in enumerate(names)}
+    columns = body.reshape(points, count).T.copy()     # contiguous vectors keep np.interp from copying
+    return {name: columns[k] for k, name in enumerate(names)}
