@@ -28,6 +28,8 @@ def main(argv=None):
     lib.add_argument("--limits", default="signoff/alduo.limits.toml", help="the corners' source")
     lib.add_argument("--work", default="build/char", help="one run folder a deck")
     lib.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores less one)")
+    lib.add_argument("--check", action="store_true", help="check the built Liberty and Verilog, simulating nothing")
+    lib.add_argument("--verilog", default="build/cells", help="timed Verilog models, for --check")
     args = parser.parse_args(argv)
     if args.command == "lib":
         return _lib(args)
@@ -45,6 +47,8 @@ def main(argv=None):
 
 
 def _lib(args):
+    if args.check:
+        return _check(args)
     from .char import build as characterise
     from .char.measure import MeasureError
     from .char.spice import SimulationError
@@ -56,6 +60,17 @@ def _lib(args):
     except (characterise.LibError, SimulationError, MeasureError, FileNotFoundError, ValueError) as error:
         print(f"alduo: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def _check(args):
+    from .char import check
+    problems = check.run(args.corners.split(","), args.out, args.verilog, args.limits)
+    for line in problems:
+        print(f"alduo: {line}", file=sys.stderr)
+    if problems:
+        return 2
+    print(f"alduo lib --check: {args.out} and {args.verilog} are clean")
     return 0
 
 
