@@ -399,3 +399,20 @@ def test_check_without_the_limits_file_exits_2(tmp_path, stand_in, capsys):
                  "--limits", str(tmp_path / "nokit.limits.toml")])
     lines = capsys.readouterr().err.splitlines()
     assert code == 2 and len(lines) == 1 and "no limits file" in lines[0]
+
+
+# LISTED MISSES
+def test_a_listed_problem_does_not_fail_and_a_stale_row_does(tmp_path):
+    problems = ["lib cell c pin X arc A fall_transition: falls with load",
+                "lib cell c pin Y arc A cell_rise: falls with load"]
+    rows = [("lib-check:lib/cell/c/pin/X/arc/*/fall_transition", "reason"), ("lib-check:lib/cell/d/*", "gone")]
+    failing, listed, stale = check.sort_listed(problems, rows)
+    assert failing == problems[1:] and listed == problems[:1] and stale == ["lib-check:lib/cell/d/*"]
+
+
+def test_pending_rows_are_read_by_their_prefix(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# heading\nalduo:arcs  signoff's row\nlib-check:lib/cell/c/*  a listed miss\n\n")
+    assert check.pending_rows(path) == [("lib-check:lib/cell/c/*", "a listed miss")]
+    with pytest.raises(OSError):
+        check.pending_rows(tmp_path / "none")

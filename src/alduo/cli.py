@@ -30,6 +30,7 @@ def main(argv=None):
     lib.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores less one)")
     lib.add_argument("--check", action="store_true", help="check the built Liberty and Verilog, simulating nothing")
     lib.add_argument("--verilog", default="build/cells", help="timed Verilog models, for --check")
+    lib.add_argument("--pending", default="signoff/pending", help="rows lib-check:PLACE list known misses")
     args = parser.parse_args(argv)
     if args.command == "lib":
         return _lib(args)
@@ -66,11 +67,21 @@ def _lib(args):
 def _check(args):
     from .char import check
     problems = check.run(args.corners.split(","), args.out, args.verilog, args.limits)
-    for line in problems:
-        print(f"alduo: {line}", file=sys.stderr)
-    if problems:
+    try:
+        rows = check.pending_rows(args.pending)
+    except OSError as error:
+        print(f"alduo: pending list cannot be read: {error}", file=sys.stderr)
         return 2
-    print(f"alduo lib --check: {args.out} and {args.verilog} are clean")
+    failing, listed, stale = check.sort_listed(problems, rows)
+    for line in listed:
+        print(f"listed in {args.pending}: {line}")
+    for row in stale:
+        failing.append(f"nothing fails under the pending row {row}: remove the row")
+    for line in failing:
+        print(f"alduo: {line}", file=sys.stderr)
+    if failing:
+        return 2
+    print(f"alduo lib --check: {args.out} and {args.verilog} pass, {len(listed)} problems listed as pending")
     return 0
 
 

@@ -1,5 +1,6 @@
 """alduo lib --check: the Liberty checks that signoff does not make, on the built files."""
 
+import fnmatch
 import importlib
 import json
 import math
@@ -502,3 +503,40 @@ def run(corner_names, out, verilog, limits_path):
     if libraries[SPECIFY_CORNER] is None:
         return problems + [f"specify check cannot run without the {SPECIFY_CORNER} Liberty"]
     return problems + specify(libraries[SPECIFY_CORNER], verilog)
+
+
+# LISTED MISSES
+PENDING_PREFIX = "lib-check:"
+
+
+def key_of(problem):
+    """A problem's key in the pending list: its place, before the first ': ', with '/' for spaces."""
+    place = problem.split(": ", 1)[0]
+    return PENDING_PREFIX + "/".join(place.split())
+
+
+def pending_rows(path):
+    """The lib-check rows of the pending list, as (key, reason)."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith(PENDING_PREFIX):
+            rows.append((key, reason.strip()))
+    return rows
+
+
+def sort_listed(problems, rows):
+    """Problems split into those that fail and those that a pending row lists, and the rows that list nothing."""
+    failing, listed, used = [], [], set()
+    for problem in problems:
+        key = key_of(problem)
+        hit = next((row for row, _ in rows if fnmatch.fnmatchcase(key, row)), None)
+        if hit is None:
+            failing.append(problem)
+        else:
+            listed.append(problem)
+            used.add(hit)
+    stale = [row for row, _ in rows if row not in used]
+    return failing, listed, stale
