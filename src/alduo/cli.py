@@ -27,6 +27,7 @@ def main(argv=None):
     lib.add_argument("--lef", default="build/lef", help="LEF folder, for the cell areas")
     lib.add_argument("--limits", default="signoff/alduo.limits.toml", help="the corners' source")
     lib.add_argument("--work", default="build/char", help="one run folder a deck")
+    lib.add_argument("--verilog", default="build/cells", help="folder of the timed Verilog models from the tt Liberty")
     lib.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores less one)")
     args = parser.parse_args(argv)
     if args.command == "lib":
@@ -51,7 +52,7 @@ def _lib(args):
     try:
         names = args.cells.split(",") if args.cells else None
         for path in characterise.run_lib(args.corners.split(","), args.out, args.extracted, args.lef,
-                                         args.limits, args.work, names, args.jobs):
+                                         args.limits, args.work, names, args.jobs, args.verilog):
             print(path)
     except (characterise.LibError, SimulationError, MeasureError, FileNotFoundError, ValueError) as error:
         print(f"alduo: {error}", file=sys.stderr)
