@@ -30,7 +30,6 @@ def main(argv=None):
     lib.add_argument("--verilog", default="build/cells", help="folder of the timed Verilog models from the tt Liberty")
     lib.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores less one)")
     lib.add_argument("--check", action="store_true", help="check the built Liberty and Verilog, simulating nothing")
-    lib.add_argument("--verilog", default="build/cells", help="timed Verilog models, for --check")
     lib.add_argument("--pending", default="signoff/pending", help="rows lib-check:PLACE list known misses")
     args = parser.parse_args(argv)
     if args.command == "lib":
