@@ -5,7 +5,7 @@ STAGE := scripts/stage
 SIGNOFF := signoff run signoff/alduo.toml
 GDSTK := -D backend=gdstk -D out=build/gdstk
 
-.PHONY: lib test unit cells prims extract liberty install signoff signoff-gdstk signoff-prims clean
+.PHONY: lib test unit cells prims extract liberty lib-check install signoff signoff-gdstk signoff-prims clean
 
 lib: cells extract liberty
 
@@ -43,6 +43,9 @@ extract: cells
 liberty: extract
 	$(STAGE) liberty $(ALDUO) lib
 
+lib-check: liberty
+	$(STAGE) lib-check $(ALDUO) lib --check
+
 unit: install | build
 	$(STAGE) pytest $(PYTHON) -m pytest -q tests
 
@@ -53,7 +56,7 @@ signoff: lib
 	$(STAGE) signoff bash -o pipefail -c 'backend=$$(cat build/backend) && $(SIGNOFF) -D backend=$$backend | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: unit signoff-gdstk signoff-prims signoff
+test: unit signoff-gdstk signoff-prims lib-check signoff
 
 clean:
 	rm -rf build
