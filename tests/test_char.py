@@ -211,3 +211,26 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
     from alduo.char.spice import run
     with pytest.raises(SimulationError, match="ngspice"):
         run(tmp_path, "* broken\nx1 a b nokit_cell\n.control\ntran 1p 1n\nwrite out.raw\nquit\n.endc\n.end\n")
+
+
+# LIMITS FROM THE SIZING STUDY
+def test_limits_from_the_sizing_table_set_the_pins_and_the_load_index():
+    family = build.FAMILIES["cplxor2_dd"]
+    circuit = family.circuit(1, build.sizing_table())
+    table = {"cplxor2_dd": {"w": 0.42, "l": 0.15, "limits": {
+        "ss": {"max_transition_ns": {"A": 0.4}, "max_capacitance_ff": {"X": 12.0, "X_N": 14.0},
+               "min_capacitance_ff": {"X": 2.5}}}}}
+    spec = charlib.cell_spec("cplxor2_dd", family, circuit, "none.spice", table)
+    assert spec.loads_ff[-1] == 14.0 and spec.loads_ff[0] == 0.5
+    ss = grid.corners(ROOT / "signoff" / "alduo.limits.toml")["ss"].corner
+    tt = grid.corners(ROOT / "signoff" / "alduo.limits.toml")["tt"].corner
+    assert charlib.limit(spec, ss, "max_transition_ns", "A", 1.5) == 0.4
+    assert charlib.limit(spec, tt, "max_transition_ns", "A", 1.5) == 1.5
+    assert charlib.limit(spec, ss, "min_capacitance_ff", "X_N", None) is None
+
+
+@pytest.mark.parametrize("limits", [{"ss": {"max_slew": {"A": 1}}}, {"ss": {"max_transition_ns": {"A": -1}}},
+                                    {"ss": {"max_transition_ns": {"A": "fast"}}}, {"ss": 3}])
+def test_garbled_limits_are_refused(limits):
+    with pytest.raises(ValueError, match="sizing table"):
+        grid.sizing_limits({"cplxor2_dd": {"limits": limits}}, "cplxor2_dd")

@@ -24,9 +24,14 @@ def workers():
     return max(1, (os.cpu_count() or 2) - 1)
 
 
-def cell_spec(family_name, family, circuit, netlist):
+def cell_spec(family_name, family, circuit, netlist, sizing=None):
+    """What characterisation needs of a cell; the load index ends at the largest max_capacitance that the
+    sizing study set for the family, or at the family's default."""
+    limits = grid.sizing_limits(sizing or {}, family_name)
+    largest = [v for corner in limits.values() for v in corner.get("max_capacitance_ff", {}).values()]
     return engine.CellSpec(circuit.name, family_name, list(circuit.inputs), list(circuit.outputs),
-                           dict(family.FUNCTION), list(circuit.ports), str(netlist), grid.loads_ff(family_name))
+                           dict(family.FUNCTION), list(circuit.ports), str(netlist),
+                           grid.loads_ff(family_name, max(largest) if largest else None), limits)
 
 
 def _progress(message):
@@ -218,6 +223,11 @@ def capacitances(spec, record):
     return out
 
 
+def limit(spec, corner, key, pin, default):
+    """A pin's limit from the sizing study at this corner, or the default until the study has set it."""
+    return spec.limits.get(corner.name, {}).get(key, {}).get(pin, default)
+
+
 def capacitance(charges):
     """The one value that lies closest, as a ratio, to every measured charge over swing."""
     if not charges or min(charges) <= 0:
@@ -246,7 +256,7 @@ def cell_group(spec, record, corner, area, min_cap_pf):
         pin = Group("pin", [rail], [
             Attribute("direction", "input"),
             Attribute("capacitance", round(capacitance(values) * 1e12, 6)),
-            Attribute("max_transition", max(TRANSITIONS_NS)),
+            Attribute("max_transition", limit(spec, corner, "max_transition_ns", rail, max(TRANSITIONS_NS))),
             Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")])
         cell.groups.append(pin)
     dual = set(dual_rail_outputs(spec))
@@ -254,10 +264,12 @@ def cell_group(spec, record, corner, area, min_cap_pf):
         pin = Group("pin", [output], [
             Attribute("direction", "output"),
             Attribute("function", EscapedString(spec.function[output])),
-            Attribute("max_capacitance", spec.loads_ff[-1] / 1000),
+            Attribute("max_capacitance", limit(spec, corner, "max_capacitance_ff", output, spec.loads_ff[-1]) / 1000),
             Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")])
         if output in dual:
-            pin.attributes.insert(3, Attribute("min_capacitance", round(min_cap_pf, 6)))
+            least = limit(spec, corner, "min_capacitance_ff", output, None)
+            pin.attributes.insert(3, Attribute("min_capacitance",
+                                               round(least / 1000 if least else min_cap_pf, 6)))
         for group in spec.groups:
             made = {sense: tables(spec, record, group, output, sense) for sense in ("rise", "fall")}
             for rail in group.rails:
@@ -358,7 +370,7 @@ def library_specs(extracted, names=None):
             netlist = Path(extracted) / f"{circuit.name}.spice"
             if not netlist.is_file():
                 raise LibError(f"no extracted netlist {netlist}; run 'signoff extract signoff/alduo.toml' first")
-            specs.append(cell_spec(short, family, circuit, netlist))
+            specs.append(cell_spec(short, family, circuit, netlist, cells.sizing_table()))
     if names and len(specs) < len(names):
         raise LibError(f"unknown cells among {', '.join(names)}")
     return specs

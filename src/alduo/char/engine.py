@@ -26,6 +26,7 @@ class CellSpec:
     ports: list
     netlist: str
     loads_ff: tuple
+    limits: dict = field(default_factory=dict)     # from the sizing study, by corner
 
     @property
     def groups(self):

@@ -14,8 +14,9 @@ DEFAULT_LOAD_FF = 20.0
 SCREEN = ((4, 3), (0, 0))             # (transition, load) index points where side states are compared
 
 
-def loads_ff(family_name):
-    last = LOAD_RANGE_FF.get(family_name, DEFAULT_LOAD_FF)
+def loads_ff(family_name, last=None):
+    """Seven load points, geometric from the least load to the last one."""
+    last = last or LOAD_RANGE_FF.get(family_name, DEFAULT_LOAD_FF)
     ratio = (last / LEAST_LOAD_FF) ** (1 / 6)
     points = [LEAST_LOAD_FF * ratio ** k for k in range(7)]
     return tuple(float(f"{p:.3g}") for p in points[:-1]) + (last,)
@@ -54,3 +55,24 @@ def ramp_s(transition_ns):
 
 def is_geometric(points):
     return all(math.isclose(b / a, points[1] / points[0], rel_tol=0.02) for a, b in zip(points, points[1:]))
+
+
+def sizing_limits(table, family_name):
+    """The limits that the sizing study wrote for a family, by corner: max_transition_ns per input,
+    max_capacitance_ff and min_capacitance_ff per output. Empty until the study has run."""
+    entry = table.get(family_name, {})
+    limits = entry.get("limits", {})
+    if not isinstance(limits, dict):
+        raise ValueError(f"sizing table: limits of {family_name} is not a table")
+    out = {}
+    for corner, values in limits.items():
+        if not isinstance(values, dict):
+            raise ValueError(f"sizing table: limits of {family_name} at {corner} is not a table")
+        for key in values:
+            if key not in ("max_transition_ns", "max_capacitance_ff", "min_capacitance_ff"):
+                raise ValueError(f"sizing table: unknown limit {key} of {family_name} at {corner}")
+            for pin, value in values[key].items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                    raise ValueError(f"sizing table: {key} of {family_name} pin {pin} at {corner} is {value!r}")
+        out[corner] = values
+    return out
