@@ -16,6 +16,8 @@ BLOCKED = "#"
 
 SPACING = {LI: tech.RULES["li.3"], M1: tech.RULES["m1.2"]}
 NODE_HALF = {LI: (85, 85), M1: (145, 115)}   # li1 node, and the met1 pad that a contact needs
+WIRE_HALF = tech.RULES["m1.1"] // 2
+ESCAPE_REACH = 3 * tech.RULES["m1.1"] + WIRE_HALF     # the block router's 0.42 um stub and its end extension
 
 
 class LayoutError(RuntimeError):
@@ -236,6 +238,41 @@ class CellLayout:
                     held = owner[layer].get((i, j))
                     owner[layer][(i, j)] = net if held in (None, net) else BLOCKED
 
+    def _escape_ways(self, col, rows, owner):
+        """Ways out of a pin for the block router: a contact on one of its track points and a stub leaving it.
+
+        Each way comes with the met1 nodes and the contact sites that must stay empty for it.
+        """
+        space = SPACING[M1]
+        px, py = NODE_HALF[M1]
+        half = tech.RAIL_W // 2
+        rails = [Rect("met1", 0, -half, self.width, half),
+                 Rect("met1", 0, tech.ROW_H - half, self.width, tech.ROW_H + half)]
+        ways = []
+        for row in rows:
+            x, y = col_x(col), row_y(row)
+            pad = Rect("met1", x - px, y - py, x + px, y + py)
+            for direction in "NSEW":
+                stub = {"N": Rect("met1", x - WIRE_HALF, y, x + WIRE_HALF, y + ESCAPE_REACH),
+                        "S": Rect("met1", x - WIRE_HALF, y - ESCAPE_REACH, x + WIRE_HALF, y),
+                        "E": Rect("met1", x, y - WIRE_HALF, x + ESCAPE_REACH, y + WIRE_HALF),
+                        "W": Rect("met1", x - ESCAPE_REACH, y - WIRE_HALF, x, y + WIRE_HALF)}[direction]
+                if stub.x0 < 0 or stub.x1 > self.width or any(distance(r, stub) < space for r in rails):
+                    continue
+                nodes, contacts = set(), set()
+                for i in range(max(col - 4, 0), min(col + 5, 2 * self.sites + 1)):
+                    for j in range(max(rows[0] - 3, 0), min(rows[-1] + 4, ROWS)):
+                        cx, cy = col_x(i), row_y(j)
+                        square = Rect("n", cx - WIRE_HALF, cy - WIRE_HALF, cx + WIRE_HALF, cy + WIRE_HALF)
+                        landing = Rect("n", cx - px, cy - py, cx + px, cy + py)
+                        if min(distance(square, pad), distance(square, stub)) < space:
+                            nodes.add((i, j))
+                        if min(distance(landing, pad), distance(landing, stub)) < space:
+                            contacts.add((i, j))
+                if all(owner[M1].get(node) in (None, BLOCKED) for node in nodes):
+                    ways.append((nodes, contacts))
+        return ways
+
     def _place_pin(self, pin, owner, fixed):
         """The free pair of track points nearest the wanted spot, on an odd column (the pin grid)."""
         want_col, want_row = pin.near
@@ -360,8 +397,12 @@ class CellLayout:
                     self._trial_use[node] = net
         return self._negotiate(with_pins=True)
 
-    def _negotiate(self, with_pins, iterations=150):
-        """Negotiated congestion: every net is routed, then nets that share a track pay more, until none do."""
+    def _negotiate(self, with_pins, iterations=300):
+        """Negotiated congestion: every net is routed, then nets that share a track pay more, until none do.
+
+        Each pin's way out for the block router takes part as a net of its own. Before every pass it takes
+        the way that the last routes cross least, and wires or contacts that cross it count as shared.
+        """
         owner, terminals = self._grid(with_pins)
         nets = sorted((n for n in terminals if len(terminals[n]) > 1),
                       key=lambda n: (n in ("VGND", "VPWR"), -len(terminals[n]), n))
@@ -370,9 +411,16 @@ class CellLayout:
             for g in groups:
                 for layer, i, j in g:
                     fixed_used[layer][(i, j)] = net
+        ways = {}
+        if with_pins:
+            for pin in self.pins:
+                ways[pin.net] = self._escape_ways(pin.col, pin.rows, owner)
+                if not ways[pin.net]:
+                    raise LayoutError(f"{self.name}: pin {pin.net} has no way out for the block router")
         history = {}
         routes = {}
         penalty = 1.0
+        escapes = {pin_net: options[0] for pin_net, options in ways.items()}
         for iteration in range(iterations):
             for net in nets:
                 routes.pop(net, None)
@@ -386,6 +434,11 @@ class CellLayout:
                         for di in (-1, 0, 1):
                             for dj in (-1, 0, 1):
                                 via_use.setdefault((i + di, j + dj), set()).add(other)
+                for pin_net, (nodes, contacts) in escapes.items():
+                    for node in nodes:
+                        use[M1].setdefault(node, set()).add(("escape", pin_net))
+                    for node in contacts:
+                        via_use.setdefault(node, set()).add(("escape", pin_net))
 
                 def hard(layer, node, net=net):
                     return self._hard_ok(owner, fixed_used, layer, node, net)
@@ -402,12 +455,19 @@ class CellLayout:
                     raise LayoutError(f"{self.name}: net {net} has no path at all")
                 routes[net] = routed
             conflicts = self._conflicts(routes)
+            wires = {(i, j) for edges, vias, tree in routes.values() for layer, i, j in tree if layer == M1}
+            contacts_used = {node for edges, vias, tree in routes.values() for node in vias}
+            for nodes, contacts in escapes.values():
+                conflicts |= {(M1, node) for node in nodes & wires}
+                conflicts |= {("via", node) for node in contacts & contacts_used}
             if not conflicts:
                 self.routes = routes
                 return routes
             for key in conflicts:
                 history[key] = history.get(key, 0) + 1
             penalty *= 1.3
+            for pin_net, options in ways.items():
+                escapes[pin_net] = min(options, key=lambda way: len(way[0] & wires) + len(way[1] & contacts_used))
         raise LayoutError(f"{self.name}: routing still shares {len(conflicts)} track points after {iterations} passes")
 
     def _conflicts(self, routes):
