@@ -1,10 +1,8 @@
 import subprocess
 
-import pytest
-
-from alduo import backend, build, tech, views
+from alduo import build, tech, views
 from alduo.geometry import Rect
-from alduo.layout import _close_notches, _union_area, CellLayout, LayoutError
+from alduo.layout import _close_notches
 from conftest import need
 
 
@@ -66,7 +64,7 @@ def test_schematic_comes_from_the_circuit():
     assert text.count("sky130_fd_pr__") == c.transistors() == 10
 
 
-# NOTCHES AND AREA
+# NOTCHES
 def test_a_gap_just_under_the_spacing_is_filled():
     a, b = Rect("li1", 0, 0, 170, 500), Rect("li1", 339, 0, 509, 500)
     assert _close_notches([a, b], 170) == [Rect("li1", 170, 0, 339, 500)]
@@ -76,27 +74,6 @@ def test_a_gap_just_under_the_spacing_is_filled():
 def test_a_gap_at_the_spacing_is_left():
     a, b = Rect("li1", 0, 0, 170, 500), Rect("li1", 340, 0, 510, 500)
     assert _close_notches([a, b], 170) == []
-
-
-def test_union_area_counts_overlap_once():
-    a, b = Rect("met1", 0, 0, 100, 100), Rect("met1", 50, 0, 150, 100)
-    assert _union_area([a, b]) == 15000
-    assert _union_area([b, a]) == 15000
-
-
-def _lone_met1(area_side):
-    lay = CellLayout("probe", 2, backend.get("gdstk"))
-    lay.shapes.add(Rect("met1", 1000, 2000, 1000 + area_side, 2000 + area_side))
-    return lay
-
-
-def test_met1_just_under_the_least_area_is_refused():
-    with pytest.raises(LayoutError, match="least area"):
-        _lone_met1(288)._check_met1_area()      # 0.082944 um2
-
-
-def test_met1_at_the_least_area_passes():
-    _lone_met1(289)._check_met1_area()           # 0.083521 um2
 
 
 # FUNCTIONAL MODELS

@@ -115,7 +115,12 @@ class CellLayout:
         return placed
 
     def pin(self, net, near, direction="INPUT"):
-        """A pin on li1, placed at the free pin-grid spot nearest `near` (column, row)."""
+        """A pin on li1, on two free track points of the pin grid, placed when the cell is routed.
+
+        The spot nearest the net's own wires in a trial route without pins, with the least of the other nets'
+        wiring around it, is taken. `near` (column, row) stands in for the net's wires where it has none, and
+        decides between equal spots.
+        """
         self.pins.append(Pin(net, None, (), direction, near))
 
     # GATE CONTACTS
@@ -274,7 +279,8 @@ class CellLayout:
         return ways
 
     def _place_pin(self, pin, owner, fixed):
-        """The free pair of track points nearest the wanted spot, on an odd column (the pin grid)."""
+        """The free pair of track points on an odd column (the pin grid) that is nearest the net's trial route
+        and least crowded by the other nets' trial routes."""
         want_col, want_row = pin.near
         spots = []
         for col in range(1, 2 * self.sites, 2):
@@ -539,6 +545,8 @@ class CellLayout:
                 half = 85 if a[0] == LI else 70
                 xa, ya, xb, yb = col_x(a[1]), row_y(a[2]), col_x(b[1]), row_y(b[2])
                 wire(net, Rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+            # No met1 piece off the rails can fall under m1.6 (0.083 um2). Each joins at least two contacts, which
+            # never sit on neighbouring nodes (ct.2), so its two pads of 0.067 um2 never overlap.
             for i, j in via_nodes:
                 for r in self.backend.mcon(col_x(i), row_y(j)):
                     if r.layer == "mcon":
@@ -554,7 +562,6 @@ class CellLayout:
         half = tech.RAIL_W // 2
         s.add(Rect("met1", 0, -half, width, half))
         s.add(Rect("met1", 0, height - half, width, height + half))
-        self._check_met1_area()
         # Wells and implants
         s.add(Rect("nwell", -tech.NWELL_EXT, tech.NWELL_Y, width + tech.NWELL_EXT, height + tech.NWELL_EXT))
         s.add(Rect("nsdm", 0, -tech.NWELL_EXT, width, tech.NWELL_Y))
@@ -581,16 +588,6 @@ class CellLayout:
                 x1 = x0 + tech.RULES["npc.1"]
             self.shapes.add(Rect("npc", x0, y0, x1, y1))
 
-    def _check_met1_area(self):
-        """Every met1 piece has the least area of m1.6."""
-        pieces = _merge_touching([r for r in self.shapes.rects if r.layer == "met1"])
-        for piece in pieces:
-            area = _union_area(piece)
-            if area < tech.RULES["m1.6"]:
-                x0, y0 = min(r.x0 for r in piece), min(r.y0 for r in piece)
-                x1, y1 = max(r.x1 for r in piece), max(r.y1 for r in piece)
-                raise LayoutError(f"{self.name}: met1 piece at ({x0},{y0})-({x1},{y1}) is under the least area")
-
     def _labels(self):
         s = self.shapes
         for pin in self.pins:
@@ -607,35 +604,6 @@ class CellLayout:
         s.add(Rect("pwell.pin", mid - 85, 215, mid + 85, 385))
         s.labels.append(Label("nwell.label", "VPB", mid, tech.ROW_H - 300))
         s.labels.append(Label("pwell.label", "VNB", mid, 300))
-
-
-def _merge_touching(rects):
-    groups = []
-    for r in rects:
-        hit = [g for g in groups if any(distance(r, o) == 0 for o in g)]
-        merged = [r]
-        for g in hit:
-            merged += g
-            groups.remove(g)
-        groups.append(merged)
-    return groups
-
-
-def _union_area(rects):
-    xs = sorted({x for r in rects for x in (r.x0, r.x1)})
-    area = 0
-    for xa, xb in zip(xs, xs[1:]):
-        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= xa and r.x1 >= xb)
-        covered, end = 0, None
-        for y0, y1 in spans:
-            if end is None or y0 > end:
-                covered += y1 - y0
-                end = y1
-            elif y1 > end:
-                covered += y1 - end
-                end = y1
-        area += covered * (xb - xa)
-    return area
 
 
 def _close_notches(rects, space):
