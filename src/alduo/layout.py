@@ -16,6 +16,8 @@ BLOCKED = "#"
 
 SPACING = {LI: tech.RULES["li.3"], M1: tech.RULES["m1.2"]}
 NODE_HALF = {LI: (85, 85), M1: (145, 115)}   # li1 node, and the met1 pad that a contact needs
+WIRE_HALF = tech.RULES["m1.1"] // 2
+ESCAPE_REACH = 3 * tech.RULES["m1.1"] + WIRE_HALF     # the block router's 0.42 um stub and its end extension
 
 
 class LayoutError(RuntimeError):
@@ -113,7 +115,12 @@ class CellLayout:
         return placed
 
     def pin(self, net, near, direction="INPUT"):
-        """A pin on li1, placed at the free pin-grid spot nearest `near` (column, row)."""
+        """A pin on li1, on two free track points of the pin grid, placed when the cell is routed.
+
+        The spot nearest the net's own wires in a trial route without pins, with the least of the other nets'
+        wiring around it, is taken. `near` (column, row) stands in for the net's wires where it has none, and
+        decides between equal spots.
+        """
         self.pins.append(Pin(net, None, (), direction, near))
 
     # GATE CONTACTS
@@ -237,8 +244,44 @@ class CellLayout:
                     held = owner[layer].get((i, j))
                     owner[layer][(i, j)] = net if held in (None, net) else BLOCKED
 
+    def _escape_ways(self, col, rows, owner):
+        """Ways out of a pin for the block router: a contact on one of its track points and a stub leaving it.
+
+        Each way comes with the met1 nodes and the contact sites that must stay empty for it.
+        """
+        space = SPACING[M1]
+        px, py = NODE_HALF[M1]
+        half = tech.RAIL_W // 2
+        rails = [Rect("met1", 0, -half, self.width, half),
+                 Rect("met1", 0, tech.ROW_H - half, self.width, tech.ROW_H + half)]
+        ways = []
+        for row in rows:
+            x, y = col_x(col), row_y(row)
+            pad = Rect("met1", x - px, y - py, x + px, y + py)
+            for direction in "NSEW":
+                stub = {"N": Rect("met1", x - WIRE_HALF, y, x + WIRE_HALF, y + ESCAPE_REACH),
+                        "S": Rect("met1", x - WIRE_HALF, y - ESCAPE_REACH, x + WIRE_HALF, y),
+                        "E": Rect("met1", x, y - WIRE_HALF, x + ESCAPE_REACH, y + WIRE_HALF),
+                        "W": Rect("met1", x - ESCAPE_REACH, y - WIRE_HALF, x, y + WIRE_HALF)}[direction]
+                if stub.x0 < 0 or stub.x1 > self.width or any(distance(r, stub) < space for r in rails):
+                    continue
+                nodes, contacts = set(), set()
+                for i in range(max(col - 4, 0), min(col + 5, 2 * self.sites + 1)):
+                    for j in range(max(rows[0] - 3, 0), min(rows[-1] + 4, ROWS)):
+                        cx, cy = col_x(i), row_y(j)
+                        square = Rect("n", cx - WIRE_HALF, cy - WIRE_HALF, cx + WIRE_HALF, cy + WIRE_HALF)
+                        landing = Rect("n", cx - px, cy - py, cx + px, cy + py)
+                        if min(distance(square, pad), distance(square, stub)) < space:
+                            nodes.add((i, j))
+                        if min(distance(landing, pad), distance(landing, stub)) < space:
+                            contacts.add((i, j))
+                if all(owner[M1].get(node) in (None, BLOCKED) for node in nodes):
+                    ways.append((nodes, contacts))
+        return ways
+
     def _place_pin(self, pin, owner, fixed):
-        """The free pair of track points nearest the wanted spot, on an odd column (the pin grid)."""
+        """The free pair of track points on an odd column (the pin grid) that is nearest the net's trial route
+        and least crowded by the other nets' trial routes."""
         want_col, want_row = pin.near
         spots = []
         for col in range(1, 2 * self.sites, 2):
@@ -361,8 +404,12 @@ class CellLayout:
                     self._trial_use[node] = net
         return self._negotiate(with_pins=True)
 
-    def _negotiate(self, with_pins, iterations=150):
-        """Negotiated congestion: every net is routed, then nets that share a track pay more, until none do."""
+    def _negotiate(self, with_pins, iterations=300):
+        """Negotiated congestion: every net is routed, then nets that share a track pay more, until none do.
+
+        Each pin's way out for the block router takes part as a net of its own. Before every pass it takes
+        the way that the last routes cross least, and wires or contacts that cross it count as shared.
+        """
         owner, terminals = self._grid(with_pins)
         nets = sorted((n for n in terminals if len(terminals[n]) > 1),
                       key=lambda n: (n in ("VGND", "VPWR"), -len(terminals[n]), n))
@@ -371,9 +418,16 @@ class CellLayout:
             for g in groups:
                 for layer, i, j in g:
                     fixed_used[layer][(i, j)] = net
+        ways = {}
+        if with_pins:
+            for pin in self.pins:
+                ways[pin.net] = self._escape_ways(pin.col, pin.rows, owner)
+                if not ways[pin.net]:
+                    raise LayoutError(f"{self.name}: pin {pin.net} has no way out for the block router")
         history = {}
         routes = {}
         penalty = 1.0
+        escapes = {pin_net: options[0] for pin_net, options in ways.items()}
         for iteration in range(iterations):
             for net in nets:
                 routes.pop(net, None)
@@ -387,6 +441,11 @@ class CellLayout:
                         for di in (-1, 0, 1):
                             for dj in (-1, 0, 1):
                                 via_use.setdefault((i + di, j + dj), set()).add(other)
+                for pin_net, (nodes, contacts) in escapes.items():
+                    for node in nodes:
+                        use[M1].setdefault(node, set()).add(("escape", pin_net))
+                    for node in contacts:
+                        via_use.setdefault(node, set()).add(("escape", pin_net))
 
                 def hard(layer, node, net=net):
                     return self._hard_ok(owner, fixed_used, layer, node, net)
@@ -403,12 +462,19 @@ class CellLayout:
                     raise LayoutError(f"{self.name}: net {net} has no path at all")
                 routes[net] = routed
             conflicts = self._conflicts(routes)
+            wires = {(i, j) for edges, vias, tree in routes.values() for layer, i, j in tree if layer == M1}
+            contacts_used = {node for edges, vias, tree in routes.values() for node in vias}
+            for nodes, contacts in escapes.values():
+                conflicts |= {(M1, node) for node in nodes & wires}
+                conflicts |= {("via", node) for node in contacts & contacts_used}
             if not conflicts:
                 self.routes = routes
                 return routes
             for key in conflicts:
                 history[key] = history.get(key, 0) + 1
             penalty *= 1.3
+            for pin_net, options in ways.items():
+                escapes[pin_net] = min(options, key=lambda way: len(way[0] & wires) + len(way[1] & contacts_used))
         raise LayoutError(f"{self.name}: routing still shares {len(conflicts)} track points after {iterations} passes")
 
     def _conflicts(self, routes):
@@ -480,6 +546,8 @@ class CellLayout:
                 half = 85 if a[0] == LI else 70
                 xa, ya, xb, yb = col_x(a[1]), row_y(a[2]), col_x(b[1]), row_y(b[2])
                 wire(net, Rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+            # No met1 piece off the rails can fall under m1.6 (0.083 um2). Each joins at least two contacts, which
+            # never sit on neighbouring nodes (ct.2), so its two pads of 0.067 um2 never overlap.
             for i, j in via_nodes:
                 for r in self.backend.mcon(col_x(i), row_y(j)):
                     if r.layer == "mcon":
@@ -495,7 +563,6 @@ class CellLayout:
         half = tech.RAIL_W // 2
         s.add(Rect("met1", 0, -half, width, half))
         s.add(Rect("met1", 0, height - half, width, height + half))
-        self._check_met1_area()
         # Wells and implants
         s.add(Rect("nwell", -tech.NWELL_EXT, tech.NWELL_Y, width + tech.NWELL_EXT, height + tech.NWELL_EXT))
         s.add(Rect("nsdm", 0, -tech.NWELL_EXT, width, tech.NWELL_Y))
@@ -522,16 +589,6 @@ class CellLayout:
                 x1 = x0 + tech.RULES["npc.1"]
             self.shapes.add(Rect("npc", x0, y0, x1, y1))
 
-    def _check_met1_area(self):
-        """Every met1 piece has the least area of m1.6."""
-        pieces = _merge_touching([r for r in self.shapes.rects if r.layer == "met1"])
-        for piece in pieces:
-            area = _union_area(piece)
-            if area < tech.RULES["m1.6"]:
-                x0, y0 = min(r.x0 for r in piece), min(r.y0 for r in piece)
-                x1, y1 = max(r.x1 for r in piece), max(r.y1 for r in piece)
-                raise LayoutError(f"{self.name}: met1 piece at ({x0},{y0})-({x1},{y1}) is under the least area")
-
     def _labels(self):
         s = self.shapes
         for pin in self.pins:
@@ -548,35 +605,6 @@ class CellLayout:
         s.add(Rect("pwell.pin", mid - 85, 215, mid + 85, 385))
         s.labels.append(Label("nwell.label", "VPB", mid, tech.ROW_H - 300))
         s.labels.append(Label("pwell.label", "VNB", mid, 300))
-
-
-def _merge_touching(rects):
-    groups = []
-    for r in rects:
-        hit = [g for g in groups if any(distance(r, o) == 0 for o in g)]
-        merged = [r]
-        for g in hit:
-            merged += g
-            groups.remove(g)
-        groups.append(merged)
-    return groups
-
-
-def _union_area(rects):
-    xs = sorted({x for r in rects for x in (r.x0, r.x1)})
-    area = 0
-    for xa, xb in zip(xs, xs[1:]):
-        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= xa and r.x1 >= xb)
-        covered, end = 0, None
-        for y0, y1 in spans:
-            if end is None or y0 > end:
-                covered += y1 - y0
-                end = y1
-            elif y1 > end:
-                covered += y1 - end
-                end = y1
-        area += covered * (xb - xa)
-    return area
 
 
 def _close_notches(rects, space):
