@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from alduo import build, views
+from alduo import backend, build, views
 from alduo.circuit import Circuit, CircuitError
 from alduo.geometry import Rect
 from alduo.layout import _close_notches
