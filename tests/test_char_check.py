@@ -72,6 +72,7 @@ def problems(tmp_path, lib, data=None):
     path = tmp_path / "case_tt.lib"
     path.write_text(str(lib) + "\n")
     (tmp_path / "case_tt.events.json").write_text(json.dumps(events() if data is None else data))
+    shutil.copy(CASES / "case_tt.pins.tsv", tmp_path)
     return check.check_library(path, tmp_path / "case_tt.events.json")[1]
 
 
@@ -284,6 +285,7 @@ def test_missing_event_leaves_points_unmatched(tmp_path):
 def test_missing_events_file_fails(tmp_path):
     path = tmp_path / "case_tt.lib"
     shutil.copy(CASES / "case_tt.lib", path)
+    shutil.copy(CASES / "case_tt.pins.tsv", tmp_path)
     found = check.check_library(path, tmp_path / "case_tt.events.json")[1]
     assert len(found) == 1 and "no events file" in found[0]
 
@@ -294,6 +296,7 @@ def test_missing_events_file_fails(tmp_path):
 def test_garbled_events_file_fails(tmp_path, text):
     path = tmp_path / "case_tt.lib"
     shutil.copy(CASES / "case_tt.lib", path)
+    shutil.copy(CASES / "case_tt.pins.tsv", tmp_path)
     (tmp_path / "case_tt.events.json").write_text(text)
     found = check.check_library(path, tmp_path / "case_tt.events.json")[1]
     assert len(found) == 1 and "is garbled" in found[0]
@@ -372,21 +375,30 @@ def built(folder, skip=()):
         if corner not in skip:
             shutil.copy(CASES / "case_tt.lib", folder / f"{corner}.lib")
             shutil.copy(CASES / "case_tt.events.json", folder / f"{corner}.events.json")
+            shutil.copy(CASES / "case_tt.pins.tsv", folder / f"{corner}.pins.tsv")
     shutil.copy(CASES / "case_dbuf.v", folder)
+
+
+def empty_pending(folder):
+    path = folder / "pending"
+    path.write_text("# no rows\n")
+    return path
 
 
 def test_check_of_clean_files_exits_0(tmp_path, stand_in, capsys):
     built(tmp_path)
-    code = main(["lib", "--check", "--out", str(tmp_path), "--verilog", str(tmp_path), "--limits", str(LIMITS)])
+    code = main(["lib", "--check", "--out", str(tmp_path), "--verilog", str(tmp_path), "--limits", str(LIMITS),
+                 "--pending", str(empty_pending(tmp_path))])
     captured = capsys.readouterr()
-    assert code == 0 and captured.err == "" and "clean" in captured.out
+    assert code == 0 and captured.err == "" and "pass, 0 problems listed" in captured.out
 
 
 def test_check_prints_one_line_a_problem_and_exits_2(tmp_path, stand_in, capsys):
     built(tmp_path, skip=("alduo_ss_n40C_1v60",))
     table_text = (tmp_path / "alduo_tt_025C_1v80.lib").read_text().replace('"0.15, 0.25"', '"0.15, 0.14"', 1)
     (tmp_path / "alduo_tt_025C_1v80.lib").write_text(table_text)
-    code = main(["lib", "--check", "--out", str(tmp_path), "--verilog", str(tmp_path), "--limits", str(LIMITS)])
+    code = main(["lib", "--check", "--out", str(tmp_path), "--verilog", str(tmp_path), "--limits", str(LIMITS),
+                 "--pending", str(empty_pending(tmp_path))])
     lines = capsys.readouterr().err.splitlines()
     assert code == 2 and len(lines) == 2
     assert "alduo_ss_n40C_1v60: no Liberty at" in lines[1]
@@ -396,7 +408,7 @@ def test_check_prints_one_line_a_problem_and_exits_2(tmp_path, stand_in, capsys)
 def test_check_without_the_limits_file_exits_2(tmp_path, stand_in, capsys):
     built(tmp_path)
     code = main(["lib", "--check", "--out", str(tmp_path), "--verilog", str(tmp_path),
-                 "--limits", str(tmp_path / "nokit.limits.toml")])
+                 "--limits", str(tmp_path / "nokit.limits.toml"), "--pending", str(empty_pending(tmp_path))])
     lines = capsys.readouterr().err.splitlines()
     assert code == 2 and len(lines) == 1 and "no limits file" in lines[0]
 
@@ -416,3 +428,48 @@ def test_pending_rows_are_read_by_their_prefix(tmp_path):
     assert check.pending_rows(path) == [("lib-check:lib/cell/c/*", "a listed miss")]
     with pytest.raises(OSError):
         check.pending_rows(tmp_path / "none")
+
+
+# ONE CAPACITANCE A PIN
+PIN_HEADER = "cell\tpin\tleast_fF\tgreatest_fF\tspread\tcapacitance_fF\n"
+
+
+def _pins(tmp_path, rows):
+    path = tmp_path / "lib.pins.tsv"
+    path.write_text(PIN_HEADER + "".join("\t".join(map(str, row)) + "\n" for row in rows))
+    return path
+
+
+def test_a_spread_just_past_one_value_fails(tmp_path):
+    lib = types.SimpleNamespace(name="lib")
+    inside = _pins(tmp_path, [("c", "A", 1.0, 1.8225, 1.8225, 1.35)])
+    assert check.coverage(lib, inside) == []
+    past = _pins(tmp_path, [("c", "A", 1.0, 1.83, 1.83, 1.3528)])
+    assert "cannot lie within" in check.coverage(lib, past)[0]
+
+
+def test_a_value_off_centre_fails_on_either_side(tmp_path):
+    lib = types.SimpleNamespace(name="lib")
+    assert check.coverage(lib, _pins(tmp_path, [("c", "A", 1.0, 1.2, 1.2, 1.4)]))
+    assert check.coverage(lib, _pins(tmp_path, [("c", "A", 1.0, 1.2, 1.2, 0.7)]))
+
+
+def test_a_missing_or_garbled_pin_report_fails(tmp_path):
+    lib = types.SimpleNamespace(name="lib")
+    assert "no pin report" in check.coverage(lib, tmp_path / "none.tsv")[0]
+    (tmp_path / "bad.tsv").write_text(PIN_HEADER + "c\tA\tone\t2\t2\t1.4\n")
+    assert "garbled" in check.coverage(lib, tmp_path / "bad.tsv")[0]
+    (tmp_path / "head.tsv").write_text("c\tA\t1\t2\t2\t1.4\n")
+    assert "no header" in check.coverage(lib, tmp_path / "head.tsv")[0]
+
+
+def test_a_listed_problem_lets_the_check_pass_and_is_printed(tmp_path, stand_in, capsys):
+    built(tmp_path)
+    table_text = (tmp_path / "alduo_tt_025C_1v80.lib").read_text().replace('"0.15, 0.25"', '"0.15, 0.14"', 1)
+    (tmp_path / "alduo_tt_025C_1v80.lib").write_text(table_text)
+    pending = tmp_path / "pending"
+    pending.write_text("lib-check:case_tt/cell/case_dbuf/pin/X/arc/A/cell_rise  a listed miss\n")
+    code = main(["lib", "--check", "--out", str(tmp_path), "--verilog", str(tmp_path), "--limits", str(LIMITS),
+                 "--pending", str(pending)])
+    captured = capsys.readouterr()
+    assert code == 0 and captured.err == "" and "listed in" in captured.out and "1 problems listed" in captured.out

@@ -293,6 +293,19 @@ def cell_group(spec, record, corner, area, min_cap_pf):
     return cell
 
 
+def pin_report(specs, found, corner_name):
+    """Each input rail's least and greatest charge over swing, and the spread that one value must cover."""
+    lines = ["cell\tpin\tleast_fF\tgreatest_fF\tspread\tcapacitance_fF"]
+    for spec in specs:
+        if not spec.inputs:
+            continue
+        for rail, values in capacitances(spec, found[(spec.name, corner_name)]).items():
+            least, greatest = min(values), max(values)
+            lines.append(f"{spec.name}\t{rail}\t{least * 1e15:.3f}\t{greatest * 1e15:.3f}\t"
+                         f"{greatest / least:.3f}\t{capacitance(values) * 1e15:.3f}")
+    return "\n".join(lines) + "\n"
+
+
 def reference_events(specs, found, corner_name):
     """The measured energy of each reference event, for the check that the output shares add up to it."""
     out = {"generator": HEADER, "transitions_ns": list(TRANSITIONS_NS), "cells": {}}
@@ -347,6 +360,9 @@ def write_libraries(specs, found, corners, lef_dir, out_dir):
         path = out_dir / Path(entry.lib).name
         liberty.write(path, lib, HEADER)
         written.append(path)
+        pins_path = path.with_suffix(".pins.tsv")
+        pins_path.write_text(pin_report(specs, found, name))
+        written.append(pins_path)
         events_path = path.with_suffix(".events.json")
         events_path.write_text(json.dumps(reference_events(specs, found, name), indent=1) + "\n")
         written.append(events_path)

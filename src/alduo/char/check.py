@@ -14,6 +14,7 @@ from . import grid, liberty
 
 REFERENCE_NS = 0.5              # the reference's rise and fall time, on every transition index
 ENERGY_TOLERANCE = 0.10
+COVER = 1.35                    # signoff's factor between a pin's capacitance and each measured charge
 SPECIFY_CORNER = "tt"           # the timed Verilog takes its delays from this corner's Liberty
 MATCH = 1e-6                    # relative tolerance of an event's point against a table index
 
@@ -473,7 +474,34 @@ def check_library(path, events_path):
         return None, [f"{path.stem}: {path} holds a '{group.group_name}' group, not a library"]
     lib = load(group, path.stem)
     problems = lib.problems + reference_points(lib) + monotonic(lib) + limits(lib)
+    problems += coverage(lib, path.with_suffix(".pins.tsv"))
     return lib, problems + energies(lib, events_path)
+
+
+# ONE CAPACITANCE A PIN
+def coverage(lib, path):
+    """Each input's capacitance lies within signoff's 1.35 of every charge over swing that was measured."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        return [f"{lib.name}: no pin report {path} ({error})"]
+    if not lines or lines[0].split("\t") != ["cell", "pin", "least_fF", "greatest_fF", "spread", "capacitance_fF"]:
+        return [f"{lib.name}: pin report {path} has no header"]
+    problems = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split("\t")
+        try:
+            cell, pin = fields[0], fields[1]
+            least, greatest, value = float(fields[2]), float(fields[3]), float(fields[5])
+        except (IndexError, ValueError):
+            return [f"{lib.name}: pin report {path} line {number} is garbled: {line!r}"]
+        if least <= 0 or greatest < least:
+            return [f"{lib.name}: pin report {path} line {number} has charges {least} and {greatest}"]
+        if value > COVER * least or greatest > COVER * value:
+            problems.append(f"{lib.name} cell {cell} pin {pin} capacitance: {value:g} fF cannot lie within "
+                            f"{COVER} of charges over swing from {least:g} to {greatest:g} fF "
+                            f"(spread {greatest / least:.2f}, one value covers {COVER * COVER:.4f})")
+    return problems
 
 
 def run(corner_names, out, verilog, limits_path):
