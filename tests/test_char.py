@@ -234,3 +234,9 @@ def test_limits_from_the_sizing_table_set_the_pins_and_the_load_index():
 def test_garbled_limits_are_refused(limits):
     with pytest.raises(ValueError, match="sizing table"):
         grid.sizing_limits({"cplxor2_dd": {"limits": limits}}, "cplxor2_dd")
+
+
+def test_cells_without_inputs_need_no_deck(tmp_path):
+    found, costs = charlib.characterise([spec_of("tap")], grid.corners(ROOT / "signoff" / "alduo.limits.toml"),
+                                        tmp_path, 1)
+    assert found == {} and costs == []

@@ -74,7 +74,8 @@ def characterise(specs, corners, folder, count=None, layout="load"):
                      for ti, li in SCREEN for g in spec.groups for s in engine.side_states(spec, g)]
             jobs.append(Job((name, f"{spec.name}-screen"), engine.simulate, entry.corner,
                             folder / name / f"{spec.name}-screen", [(spec, items)]))
-        jobs.append(Job((name, "leakage"), engine.leakage, entry.corner, folder / name / "leakage", logic))
+        if logic:
+            jobs.append(Job((name, "leakage"), engine.leakage, entry.corner, folder / name / "leakage", logic))
     _run_all(jobs, count)
     for job in jobs:
         name, kind = job.key
