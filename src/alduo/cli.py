@@ -28,7 +28,7 @@ def main(argv=None):
     lib.add_argument("--limits", default="signoff/alduo.limits.toml", help="the corners' source")
     lib.add_argument("--work", default="build/char", help="one run folder a deck")
     lib.add_argument("--verilog", default="build/cells", help="folder of the timed Verilog models from the tt Liberty")
-    lib.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores less one)")
+    lib.add_argument("--jobs", type=int, default=None, help="worker count (default: one a usable core)")
     lib.add_argument("--check", action="store_true", help="check the built Liberty and Verilog, simulating nothing")
     lib.add_argument("--pending", default="signoff/pending", help="rows lib-check:PLACE list known misses")
     args = parser.parse_args(argv)
