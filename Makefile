@@ -56,7 +56,7 @@ signoff: lib
 	$(STAGE) signoff bash -o pipefail -c 'backend=$$(cat build/backend) && $(SIGNOFF) -D backend=$$backend | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: unit signoff-gdstk signoff-prims lib-check signoff
+test: lib unit signoff-gdstk signoff-prims lib-check signoff
 
 clean:
 	rm -rf build

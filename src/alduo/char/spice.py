@@ -66,7 +66,8 @@ def _loads(name, node, loads):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    # Times keep 12 digits: a walk runs for microseconds, and 6 would move its edges by picoseconds
+    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
 
 
 def deck(title, netlists, corner, instances, stop, gmin=None):
@@ -91,7 +92,7 @@ def deck(title, netlists, corner, instances, stop, gmin=None):
             lines += _loads(f"{k}_{out.lower()}", node[out], inst.loads)
             saves.append(f"v({node[out]})")
     lines += [".control", "set filetype=binary", f"save {' '.join(saves)}",
-              f"tran 10p {stop:.6g} 0 {MAX_STEP}", "write out.raw", "quit", ".endc", ".end"]
+              f"tran 10p {stop:.12g} 0 {MAX_STEP}", "write out.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
