@@ -410,7 +410,7 @@ def _icarus(tmp_path, sources, defines=()):
 @pytest.mark.parametrize("defines", [(), ("USE_POWER_PINS",)], ids=["no-power-pins", "power-pins"])
 def test_committed_models_compile_with_specify(tmp_path, defines):
     models = sorted((ROOT / "cells").glob("*.v"))
-    assert len(models) == 5
+    assert len(models) == 8
     assert all("`timescale 1ns/1ps" in m.read_text() for m in models)
     bench = tmp_path / "bench.v"
     bench.write_text("`timescale 1ns/1ps\nmodule bench;\n  initial $display(\"compiled\");\nendmodule\n")

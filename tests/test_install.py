@@ -40,7 +40,8 @@ def test_library_falls_back_to_gdstk_and_records_it(tmp_path):
     assert "falling back to gdstk" in run.stderr
     assert (out / "backend").read_text() == "gdstk\n"
     cells = [f"{circuit}.gds" for circuit in ("alduo__cplxor2_dd_1", "alduo__fa_sd_1", "alduo__fa_dd_1",
-                                                "alduo__buf_8", "alduo__tap_1")]
+                                                "alduo__buf_8", "alduo__tap_1", "alduo__fill_1", "alduo__fill_2",
+                                                "alduo__fill_4")]
     assert sorted(p.name for p in (out / "gds").iterdir()) == sorted(cells)
 
 

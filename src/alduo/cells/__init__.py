@@ -1,6 +1,6 @@
 """The cell families of the library, by short name."""
 
-from . import buf, cplxor2, fa_dd, fa_sd, tap
+from . import buf, cplxor2, fa_dd, fa_sd, fill, tap
 
 FAMILIES = {
     "cplxor2_dd": cplxor2,
@@ -8,4 +8,5 @@ FAMILIES = {
     "fa_dd": fa_dd,
     "buf": buf,
     "tap": tap,
+    "fill": fill,
 }
