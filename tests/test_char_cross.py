@@ -273,12 +273,7 @@ def test_runner_cannot_run_without_a_liberty(tmp_path, capsys):
 # THE STUDY
 # Rows that miss on the current build, each with its reason. A row listed here that starts to pass
 # fails test_listed_misses, so the list must then be shortened.
-MISSES = {
-    "ss fa_dd_1 A to S cell_rise": "characteriser writes PWL times to 6 digits; 1.5 ns, 20 fF edges sit 3.3 ps early",
-    "ss fa_dd_1 A_N to S cell_rise": "same cause as A to S cell_rise",
-    "ss fa_dd_1 A to S cell_fall": "characteriser writes PWL times to 6 digits; 1.5 ns, 20 fF edges sit 3.3 ps early",
-    "ss fa_dd_1 A_N to S cell_fall": "same cause as A to S cell_fall",
-}
+MISSES = {}      # rows that miss and are listed here with their cause; none since the PWL times keep 12 digits
 
 
 def listed(row):
@@ -308,18 +303,12 @@ def rows_of(module, study, changed=None):
     return module.compare(module.analyse_all(study["runs"]), dict(study["paths"], **(changed or {})))[0]
 
 
-def test_every_cross_check_but_the_listed_misses_passes(study):
+def test_every_cross_check_passes(study):
     rows = rows_of(cross, study)
     assert len(rows) >= 40
     assert {listed(row) for row in rows} >= set(MISSES), "a listed miss no longer names a row"
     failed = [row.cells() for row in rows if not row.passed and listed(row) is None]
     assert not failed
-
-
-@pytest.mark.xfail(strict=True, reason="; ".join(f"{key}: {why}" for key, why in MISSES.items()))
-def test_listed_misses(study):
-    rows = [row for row in rows_of(cross, study) if listed(row)]
-    assert rows and all(row.passed for row in rows), [row.cells() for row in rows if not row.passed]
 
 
 # LIMITS OF THE REAL ROWS
@@ -440,7 +429,7 @@ def wrong_sense(lib):
 
 
 LIBERTY_FAULTS = [
-    (double_fa_dd_energy, ["fa_dd_1 A rise B=0 CI=1: event energy", "fa_dd_1 A fall B=0 CI=1: event energy"]),
+    (double_fa_dd_energy, ["fa_dd_1 A rise B=", "fa_dd_1 A fall B="]),
     (swap_power_tables("alduo__fa_sd_1"), ["fa_sd_1 A rise B=", "fa_sd_1 A fall B="]),
     (swap_power_tables("alduo__buf_8"), ["buf_8 A rise: event energy", "buf_8 A fall: event energy"]),
     (double_rise_slew, ["fa_dd_1 A to S rise_transition"]),
@@ -466,7 +455,7 @@ def test_a_planted_liberty_fault_is_caught(study, tmp_path, fault, names):
 # PLANTED RUNNER BUGS
 # Each patch is applied to a copy of the study; the copy re-analyses the decks that the session ran.
 RUNNER_FAULTS = {
-    "no_cv2.patch": ["fa_dd_1 A rise B=0 CI=1: event energy", "fa_sd_1 A fall B=", "buf_8 A rise: event energy"],
+    "no_cv2.patch": ["fa_dd_1 A rise B=", "fa_sd_1 A fall B=", "buf_8 A rise: event energy"],
     "power_edge_swapped.patch": ["fa_sd_1 A rise B=", "buf_8 A fall: event energy"],
     "sense_inverted.patch": ["fa_dd_1 A to CO: timing_sense", "fa_dd_1 A_N to CO: timing_sense"],
     "slew_10_90.patch": ["fa_dd_1 A to S rise_transition", "fa_dd_1 A to S fall_transition"],

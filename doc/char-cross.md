@@ -35,74 +35,71 @@ The event energy is the integral of the VPWR and VPB power over the event's wind
 
 ## Results
 
-The table is the runner's `report.md` for the Liberty and extracted netlists in `build/`. A rerun of `alduo lib --corners ss --cells alduo__fa_dd_1` at this commit gave every timing and power table of fa_dd_1 in `build/lib` unchanged.
+The table is the runner's `report.md` for the Liberty and extracted netlists that `make lib` built on the tree of commit 34cdd65 with the fill cells merged, after the characteriser's PWL times were given 12 digits.
 
 | check | deck | reference | difference | limit | result |
 |---|---|---|---|---|---|
-| tt fa_dd_1 A rise B=0 CI=1: event energy vs internal_power sum | 84.4 fJ | 84.33 fJ | -0.0749 (-0.1%) | 10% | pass |
-| tt fa_dd_1 A fall B=0 CI=1: event energy vs internal_power sum | 79.2 fJ | 79.3 fJ | +0.102 (+0.1%) | 10% | pass |
-| tt fa_sd_1 A rise B=1 CI=0: event energy vs internal_power sum | 88.38 fJ | 88.61 fJ | +0.225 (+0.3%) | 10% | pass |
-| tt fa_sd_1 A fall B=1 CI=0: event energy vs internal_power sum | 144.1 fJ | 143.4 fJ | -0.691 (-0.5%) | 10% | pass |
-| tt fa_sd_1 A rise event vs the fall sum (a swap would miss) | 88.38 fJ | 143.4 fJ | +55 (+62.2%) | >10% | pass |
-| tt fa_sd_1 A fall event vs the rise sum (a swap would miss) | 144.1 fJ | 88.61 fJ | -55.5 (-38.5%) | >10% | pass |
-| tt buf_8 A rise: event energy vs internal_power sum | 50.14 fJ | 49.2 fJ | -0.935 (-1.9%) | 10% | pass |
-| tt buf_8 A fall: event energy vs internal_power sum | 73.97 fJ | 74.45 fJ | +0.483 (+0.7%) | 10% | pass |
-| tt buf_8 A rise event vs the fall sum (a swap would miss) | 50.14 fJ | 74.45 fJ | +24.3 (+48.5%) | >10% | pass |
-| tt buf_8 A fall event vs the rise sum (a swap would miss) | 73.97 fJ | 49.2 fJ | -24.8 (-33.5%) | >10% | pass |
+| tt fa_dd_1 A rise B=1 CI=0: event energy vs internal_power sum | 83.71 fJ | 83.84 fJ | +0.12 (+0.1%) | 10% | pass |
+| tt fa_dd_1 A fall B=1 CI=0: event energy vs internal_power sum | 79.63 fJ | 79.27 fJ | -0.361 (-0.5%) | 10% | pass |
+| tt fa_sd_1 A rise B=0 CI=1: event energy vs internal_power sum | 78.96 fJ | 79.04 fJ | +0.079 (+0.1%) | 10% | pass |
+| tt fa_sd_1 A fall B=0 CI=1: event energy vs internal_power sum | 120.4 fJ | 120.4 fJ | -0.0101 (-0.0%) | 10% | pass |
+| tt fa_sd_1 A rise event vs the fall sum (a swap would miss) | 78.96 fJ | 120.4 fJ | +41.4 (+52.4%) | >10% | pass |
+| tt fa_sd_1 A fall event vs the rise sum (a swap would miss) | 120.4 fJ | 79.04 fJ | -41.3 (-34.3%) | >10% | pass |
+| tt buf_8 A rise: event energy vs internal_power sum | 50.14 fJ | 49.49 fJ | -0.648 (-1.3%) | 10% | pass |
+| tt buf_8 A fall: event energy vs internal_power sum | 73.97 fJ | 74.47 fJ | +0.501 (+0.7%) | 10% | pass |
+| tt buf_8 A rise event vs the fall sum (a swap would miss) | 50.14 fJ | 74.47 fJ | +24.3 (+48.5%) | >10% | pass |
+| tt buf_8 A fall event vs the rise sum (a swap would miss) | 73.97 fJ | 49.49 fJ | -24.5 (-33.1%) | >10% | pass |
 | tt buf_8 supply energy per load, X rise, 41.4 to 100 fF, vs 1 V^2 | 3.249 fJ/fF | 3.24 fJ/fF | -0.00927 | 0.1 V^2 | pass |
 | tt buf_8 supply energy per load, X fall, 41.4 to 100 fF, vs 0 V^2 | 0.02453 fJ/fF | 0 fJ/fF | -0.0245 | 0.1 V^2 | pass |
-| ss fa_dd_1 A rise B=0 CI=1: event energy vs internal_power sum | 56.26 fJ | 55.81 fJ | -0.457 (-0.8%) | 10% | pass |
-| ss fa_dd_1 A fall B=0 CI=1: event energy vs internal_power sum | 57.67 fJ | 57.35 fJ | -0.319 (-0.6%) | 10% | pass |
-| ss fa_sd_1 A rise B=0 CI=1: event energy vs internal_power sum | 53.06 fJ | 52.69 fJ | -0.364 (-0.7%) | 10% | pass |
-| ss fa_sd_1 A fall B=0 CI=1: event energy vs internal_power sum | 90.3 fJ | 89.65 fJ | -0.654 (-0.7%) | 10% | pass |
-| ss fa_sd_1 A rise event vs the fall sum (a swap would miss) | 53.06 fJ | 89.65 fJ | +36.6 (+69.0%) | >10% | pass |
-| ss fa_sd_1 A fall event vs the rise sum (a swap would miss) | 90.3 fJ | 52.69 fJ | -37.6 (-41.6%) | >10% | pass |
-| ss buf_8 A rise: event energy vs internal_power sum | 36.5 fJ | 35.36 fJ | -1.13 (-3.1%) | 10% | pass |
-| ss buf_8 A fall: event energy vs internal_power sum | 52.3 fJ | 52.09 fJ | -0.209 (-0.4%) | 10% | pass |
-| ss buf_8 A rise event vs the fall sum (a swap would miss) | 36.5 fJ | 52.09 fJ | +15.6 (+42.7%) | >10% | pass |
-| ss buf_8 A fall event vs the rise sum (a swap would miss) | 52.3 fJ | 35.36 fJ | -16.9 (-32.4%) | >10% | pass |
+| ss fa_dd_1 A rise B=1 CI=0: event energy vs internal_power sum | 61.39 fJ | 61.12 fJ | -0.269 (-0.4%) | 10% | pass |
+| ss fa_dd_1 A fall B=1 CI=0: event energy vs internal_power sum | 52.03 fJ | 51.61 fJ | -0.414 (-0.8%) | 10% | pass |
+| ss fa_sd_1 A rise B=1 CI=0: event energy vs internal_power sum | 65.57 fJ | 65.35 fJ | -0.223 (-0.3%) | 10% | pass |
+| ss fa_sd_1 A fall B=1 CI=0: event energy vs internal_power sum | 100.1 fJ | 99.16 fJ | -0.953 (-1.0%) | 10% | pass |
+| ss fa_sd_1 A rise event vs the fall sum (a swap would miss) | 65.57 fJ | 99.16 fJ | +33.6 (+51.2%) | >10% | pass |
+| ss fa_sd_1 A fall event vs the rise sum (a swap would miss) | 100.1 fJ | 65.35 fJ | -34.8 (-34.7%) | >10% | pass |
+| ss buf_8 A rise: event energy vs internal_power sum | 36.5 fJ | 35.27 fJ | -1.23 (-3.4%) | 10% | pass |
+| ss buf_8 A fall: event energy vs internal_power sum | 52.3 fJ | 52.04 fJ | -0.266 (-0.5%) | 10% | pass |
+| ss buf_8 A rise event vs the fall sum (a swap would miss) | 36.5 fJ | 52.04 fJ | +15.5 (+42.6%) | >10% | pass |
+| ss buf_8 A fall event vs the rise sum (a swap would miss) | 52.3 fJ | 35.27 fJ | -17 (-32.6%) | >10% | pass |
 | ss buf_8 supply energy per load, X rise, 41.4 to 100 fF, vs 1 V^2 | 2.577 fJ/fF | 2.56 fJ/fF | -0.017 | 0.1 V^2 | pass |
 | ss buf_8 supply energy per load, X fall, 41.4 to 100 fF, vs 0 V^2 | 0.02271 fJ/fF | 0 fJ/fF | -0.0227 | 0.1 V^2 | pass |
 | ss fa_dd_1 A to S: timing_sense | non_unate | non_unate |  | equal | pass |
 | ss fa_dd_1 A_N to S: timing_sense | non_unate | non_unate |  | equal | pass |
 | ss fa_dd_1 A to CO: timing_sense | positive_unate | positive_unate |  | equal | pass |
 | ss fa_dd_1 A_N to CO: timing_sense | negative_unate | negative_unate |  | equal | pass |
-| ss fa_dd_1 A to S cell_rise at 1.5 ns, 20 fF vs slowest state (B,CI=01 A fall) | 1472 ps | 1469 ps | -3.54 | 2 ps | MISS |
-| ss fa_dd_1 A_N to S cell_rise at 1.5 ns, 20 fF vs slowest state (B,CI=01 A fall) | 1472 ps | 1469 ps | -3.54 | 2 ps | MISS |
-| ss fa_dd_1 A to S rise: slowest (B,CI=01 A fall) vs fastest (B,CI=10 A fall) | 1472 ps | 1448 ps | -23.7 | >2 ps | pass |
-| ss fa_dd_1 A to S rise_transition at 1.5 ns, 20 fF (B,CI=01 A fall) | 0.3507 ns | 0.3508 ns | +0.000132 (+0.0%) | 5% | pass |
-| ss fa_dd_1 A_N to S rise_transition at 1.5 ns, 20 fF (B,CI=01 A fall) | 0.3507 ns | 0.3508 ns | +0.000132 (+0.0%) | 5% | pass |
-| ss fa_dd_1 A to S rise slew vs the fall_transition table (a swap would miss) | 0.3507 ns | 0.1514 ns | -0.199 (-56.8%) | >5% | pass |
-| ss fa_dd_1 S rise slew at 1.5 ns, 20 fF vs max_transition | 0.3507 ns | 1.5 ns | +1.15 | below | pass |
-| ss fa_dd_1 A to S cell_fall at 1.5 ns, 20 fF vs slowest state (B,CI=00 A fall) | 1506 ps | 1503 ps | -3.26 | 2 ps | MISS |
-| ss fa_dd_1 A_N to S cell_fall at 1.5 ns, 20 fF vs slowest state (B,CI=00 A fall) | 1506 ps | 1503 ps | -3.26 | 2 ps | MISS |
-| ss fa_dd_1 A to S fall: slowest (B,CI=00 A fall) vs fastest (B,CI=11 A fall) | 1506 ps | 1494 ps | -12.3 | >2 ps | pass |
-| ss fa_dd_1 A to S fall_transition at 1.5 ns, 20 fF (B,CI=00 A fall) | 0.1503 ns | 0.1514 ns | +0.00108 (+0.7%) | 5% | pass |
-| ss fa_dd_1 A_N to S fall_transition at 1.5 ns, 20 fF (B,CI=00 A fall) | 0.1503 ns | 0.1514 ns | +0.00108 (+0.7%) | 5% | pass |
-| ss fa_dd_1 A to S fall slew vs the rise_transition table (a swap would miss) | 0.1503 ns | 0.3508 ns | +0.2 (+133.4%) | >5% | pass |
-| ss fa_dd_1 S fall slew at 1.5 ns, 20 fF vs max_transition | 0.1503 ns | 1.5 ns | +1.35 | below | pass |
+| ss fa_dd_1 A to S cell_rise at 1.5 ns, 20 fF vs slowest state (B,CI=11 A rise) | 1470 ps | 1469 ps | -0.772 | 2 ps | pass |
+| ss fa_dd_1 A_N to S cell_rise at 1.5 ns, 20 fF vs slowest state (B,CI=11 A rise) | 1470 ps | 1469 ps | -0.772 | 2 ps | pass |
+| ss fa_dd_1 A to S rise: slowest (B,CI=11 A rise) vs fastest (B,CI=01 A fall) | 1470 ps | 1451 ps | -18.3 | >2 ps | pass |
+| ss fa_dd_1 A to S rise_transition at 1.5 ns, 20 fF (B,CI=11 A rise) | 0.3627 ns | 0.3628 ns | +0.000143 (+0.0%) | 5% | pass |
+| ss fa_dd_1 A_N to S rise_transition at 1.5 ns, 20 fF (B,CI=11 A rise) | 0.3627 ns | 0.3628 ns | +0.000143 (+0.0%) | 5% | pass |
+| ss fa_dd_1 A to S rise slew vs the fall_transition table (a swap would miss) | 0.3627 ns | 0.154 ns | -0.209 (-57.5%) | >5% | pass |
+| ss fa_dd_1 S rise slew at 1.5 ns, 20 fF vs max_transition | 0.3627 ns | 1.5 ns | +1.14 | below | pass |
+| ss fa_dd_1 A to S cell_fall at 1.5 ns, 20 fF vs slowest state (B,CI=10 A rise) | 1525 ps | 1525 ps | +0.373 | 2 ps | pass |
+| ss fa_dd_1 A_N to S cell_fall at 1.5 ns, 20 fF vs slowest state (B,CI=10 A rise) | 1525 ps | 1525 ps | +0.373 | 2 ps | pass |
+| ss fa_dd_1 A to S fall: slowest (B,CI=10 A rise) vs fastest (B,CI=01 A rise) | 1525 ps | 1484 ps | -41.3 | >2 ps | pass |
+| ss fa_dd_1 A to S fall_transition at 1.5 ns, 20 fF (B,CI=10 A rise) | 0.1529 ns | 0.154 ns | +0.00102 (+0.7%) | 5% | pass |
+| ss fa_dd_1 A_N to S fall_transition at 1.5 ns, 20 fF (B,CI=10 A rise) | 0.1529 ns | 0.154 ns | +0.00102 (+0.7%) | 5% | pass |
+| ss fa_dd_1 A to S fall slew vs the rise_transition table (a swap would miss) | 0.1529 ns | 0.3628 ns | +0.21 (+137.2%) | >5% | pass |
+| ss fa_dd_1 S fall slew at 1.5 ns, 20 fF vs max_transition | 0.1529 ns | 1.5 ns | +1.35 | below | pass |
 
 The delays of the four side states at 1.5 ns and 20 fF (ss) were:
 
 | S edge | B,CI=00 | B,CI=01 | B,CI=10 | B,CI=11 |
 |---|---|---|---|---|
-| rise | 1.4578 ns (A rise) | 1.4721 ns (A fall) | 1.4483 ns (A fall) | 1.4642 ns (A rise) |
-| fall | 1.5065 ns (A fall) | 1.4991 ns (A rise) | 1.4992 ns (A rise) | 1.4942 ns (A fall) |
+| rise | 1.4512 ns (A rise) | 1.4512 ns (A fall) | 1.4591 ns (A fall) | 1.4696 ns (A rise) |
+| fall | 1.4937 ns (A fall) | 1.4837 ns (A rise) | 1.5250 ns (A rise) | 1.4863 ns (A fall) |
 
 ## Findings
 
-- Energy agrees within 3.1% at both corners. The C V^2 of the rising outputs is taken off as the convention says, and the buf_8 supply energy grows by 1.003 V^2 (tt) and 1.007 V^2 (ss) per farad of load on a rise and by less than 0.01 V^2 on a fall.
-- fa_dd_1's two reference events differ by only 2.4% (ss) and 6.2% (tt), because every event of a dual-rail cell raises one rail of each pair and lowers the other, so the two events are near mirror images. A swap of its rise and fall power tables therefore cannot be seen at 10%, and fa_sd_1 (39% to 69% apart) and buf_8 (32% to 49%) carry that check.
-- The slews at max_capacitance and max_transition agree within 0.7%. With 1.5 ns inputs at ss, S's rising slew reaches 1.5 ns at 93.5 fF, 4.67 times max_capacitance (the ladder read 1.376 ns at 85.6 fF and 1.536 ns at 95.8 fF). Its falling slew stays below 1.5 ns up to the ladder's last load (0.807 ns at 150.8 fF), so max_capacitance sits far from a slew limit.
-- The Liberty names the right slowest side state for both edges of S, and the runner-up is 7 ps or more faster on either edge, so the 2 ps check can tell the states apart. The Liberty's delays are still 3.5 ps (rise) and 3.3 ps (fall) short of the deck's, and these four rows stay open.
-
-## The open delay rows
-
-The characteriser writes the times of its PWL sources with six significant digits (`pwl()` in `src/alduo/char/spice.py`). The fa_dd_1 grid deck at ss runs for 5.56 us, so late events have their ramp ends rounded to 10 ps. Both ends of the 1.5 ns, 20 fF events of A sit 3.33 ps early, while the delays are measured from the unrounded time, which matches the 3.3 to 3.5 ps seen here. A two-state walk of the same events through `alduo.char.engine`, which ends before 40 ns, gave 1.4719 ns for S rising in B,CI=01, against 1.4721 ns from `states.sp`. Computed from the walk's schedule, the rounding moves an input's 50% time by up to 3.3 ps and changes the length of a 10 ps ramp by up to 40%. The fix belongs in the characteriser. These runs were made once to find the cause and are not part of the study.
+- Energy agrees within 3.4% at both corners (buf_8's rise at ss is the largest difference). The C V^2 of the rising outputs is taken off as the convention says, and buf_8's supply energy grows by V^2 within 0.02 V^2 per farad of load on a rise, and by less than 0.03 V^2 on a fall.
+- fa_dd_1's two reference events differ by 4.9% (tt) and 15.2% (ss), because every event of a dual-rail cell raises one rail of each pair and lowers the other, so the two events are near mirror images. A swap of its rise and fall power tables cannot be told at 10% at tt, and fa_sd_1 and buf_8 carry that check at both corners.
+- The slews at max_capacitance and max_transition agree within 0.7%. With 1.5 ns inputs at ss, S's rising slew reaches 1.5 ns at 92.7 fF, 4.63 times max_capacitance. Its falling slew stays below 1.5 ns up to the ladder's last load (0.790 ns at 146.1 fF), so max_capacitance sits far from a slew limit.
+- The Liberty names the slowest side state for both edges of S, within 0.8 ps, and the runner-up is 10 ps (rise) and 31 ps (fall) faster, so the 2 ps check can tell the states apart.
+- A first run of this study found the characteriser's delays 3.3 to 3.5 ps short at this point. Its PWL sources wrote times with six significant digits, so in a walk of several microseconds the ramps' ends were rounded to 10 ps. The times now keep twelve digits, and the rows pass.
 
 ## What is not covered
 
 - Energy is compared at one grid point (500 ps, max_capacitance) and for pin A only. Timing sense, the slowest side state and slew are compared for fa_dd_1 A and A_N at ss only, on S (and the sense also on CO).
 - The slews of S_N, CO and CO_N, and tt timing, are not compared.
 - Leakage and pin capacitance are left to signoff, which re-simulates them.
-- The ladder's side state is the one with the worst S rise slew at 20 fF. The other states differ from it by less than 0.4% there and were not searched.
+- The ladder's side state is the one with the worst S rise slew at 20 fF. The other states were not searched.

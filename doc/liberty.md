@@ -72,3 +72,38 @@ squared (1.82); a pin with more is listed with its figures.
 Leakage is the power of every source, the supplies and the input rails at their levels, at an
 operating point in every legal input state (all states up to 8), at ngspice's default gmin.
 `cell_leakage_power` is the mean of the states.
+
+## Figures of the central cells
+
+From the committed Liberty, made by `make lib` on the tree of commit 34cdd65 (8 cores). The
+worst delay is the largest cell_rise or cell_fall of any arc at a 500 ps input and 5 fF on each
+output (interpolated in load). The energy is the mean of the reference events at 500 ps and the
+load point nearest 5 fF (5.85 fF, buf_8 7.07 fF), from `*.events.json`.
+
+| cell | worst delay tt (ps) | worst delay ss (ps) | energy tt (fJ an event) | energy ss (fJ an event) | leakage tt (nW) | leakage ss (nW) |
+|---|---|---|---|---|---|---|
+| alduo__cplxor2_dd_1 | 321 | 482 | 30.8 | 20.2 | 0.55 | 0.019 |
+| alduo__fa_sd_1 | 653 | 1024 | 94.9 | 71.9 | 1.47 | 0.060 |
+| alduo__fa_dd_1 | 589 | 926 | 75.1 | 51.9 | 0.89 | 0.052 |
+| alduo__buf_8 | 215 | 370 | 61.5 | 41.4 | 2.29 | 0.022 |
+
+`studies/char_cross/run.py` compares the figures that signoff does not re-simulate with decks of
+its own (`doc/char-cross.md`).
+
+## Cost
+
+One run of `alduo lib` at tt and ss, from `build/lib/cost.txt` of the same run, in CPU seconds
+of ngspice for both corners:
+
+| deck | cplxor2_dd_1 | fa_sd_1 | fa_dd_1 | buf_8 |
+|---|---|---|---|---|
+| screening (2 corners) | 10 | 15 | 14 | 9 |
+| full grid (2 corners) | 18 | 168 | 112 | 13 |
+
+The leakage decks add 12 s, so the five central cells take 371 CPU seconds (6.2 minutes). A
+clean clone on two cores (`taskset -c 0,1 bash .ci/run`) spent 224 s of wall time in the stage,
+for 421 CPU seconds. Scaled by inputs and transistors, the other eleven cells of the first release
+(two inverters like buf_8, cpland2_dd_1 like cplxor2_dd_1, ha_dd_1, fa_dd_2 like fa_dd_1, th22_1,
+and bsel_1 with six single-rail inputs) add about 480 s, so the library should take about 14
+CPU minutes against the 25 that the plan allows. Each cell's cost is set by its walk: the grid of a
+full adder holds 7 loads, 7 transitions and 8 to 10 chosen side states of its three pairs.
