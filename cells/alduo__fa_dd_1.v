@@ -34,29 +34,29 @@ module alduo__fa_dd_1 (
     assign CO = (legal === 1'b1) ? ((A & B) | (A & CI) | (B & CI)) : 1'bx;
     assign CO_N = (legal === 1'b1) ? (~((A & B) | (A & CI) | (B & CI))) : 1'bx;
     specify
-        (A +=> CO) = (0.308, 0.398);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N -=> CO) = (0.308, 0.398);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B +=> CO) = (0.319, 0.401);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N -=> CO) = (0.319, 0.401);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI +=> CO) = (0.147, 0.199);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N -=> CO) = (0.147, 0.199);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A -=> CO_N) = (0.335, 0.373);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N +=> CO_N) = (0.335, 0.373);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B -=> CO_N) = (0.339, 0.386);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N +=> CO_N) = (0.339, 0.386);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI -=> CO_N) = (0.156, 0.190);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N +=> CO_N) = (0.156, 0.190);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S) = (0.327, 0.385);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N => S) = (0.327, 0.385);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S) = (0.331, 0.388);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N => S) = (0.331, 0.388);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S) = (0.154, 0.197);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N => S) = (0.154, 0.197);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S_N) = (0.317, 0.396);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N => S_N) = (0.317, 0.396);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S_N) = (0.321, 0.399);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N => S_N) = (0.321, 0.399);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S_N) = (0.148, 0.203);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N => S_N) = (0.148, 0.203);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A +=> CO) = (0.316, 0.370);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A_N -=> CO) = (0.316, 0.370);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B +=> CO) = (0.322, 0.379);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B_N -=> CO) = (0.322, 0.379);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI +=> CO) = (0.143, 0.183);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI_N -=> CO) = (0.143, 0.183);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A -=> CO_N) = (0.318, 0.386);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A_N +=> CO_N) = (0.318, 0.386);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B -=> CO_N) = (0.327, 0.392);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B_N +=> CO_N) = (0.327, 0.392);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI -=> CO_N) = (0.152, 0.190);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI_N +=> CO_N) = (0.152, 0.190);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => S) = (0.318, 0.393);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A_N => S) = (0.318, 0.393);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => S) = (0.326, 0.399);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B_N => S) = (0.326, 0.399);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI => S) = (0.157, 0.202);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI_N => S) = (0.157, 0.202);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => S_N) = (0.319, 0.377);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A_N => S_N) = (0.319, 0.377);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => S_N) = (0.326, 0.384);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B_N => S_N) = (0.326, 0.384);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI => S_N) = (0.149, 0.195);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI_N => S_N) = (0.149, 0.195);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
     endspecify
 endmodule

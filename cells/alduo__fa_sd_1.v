@@ -30,17 +30,17 @@ module alduo__fa_sd_1 (
     assign CO = (A & B) | (A & CI) | (B & CI);
     assign CO_N = ~((A & B) | (A & CI) | (B & CI));
     specify
-        (A +=> CO) = (0.415, 0.435);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B +=> CO) = (0.395, 0.481);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI +=> CO) = (0.213, 0.235);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A -=> CO_N) = (0.367, 0.474);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B -=> CO_N) = (0.413, 0.454);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI -=> CO_N) = (0.171, 0.245);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S) = (0.410, 0.487);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S) = (0.423, 0.500);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S) = (0.187, 0.253);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S_N) = (0.430, 0.472);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S_N) = (0.442, 0.480);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S_N) = (0.214, 0.231);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A +=> CO) = (0.402, 0.413);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B +=> CO) = (0.387, 0.463);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI +=> CO) = (0.226, 0.241);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A -=> CO_N) = (0.347, 0.467);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B -=> CO_N) = (0.398, 0.452);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI -=> CO_N) = (0.172, 0.270);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => S) = (0.393, 0.463);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => S) = (0.417, 0.471);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI => S) = (0.192, 0.255);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => S_N) = (0.409, 0.446);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => S_N) = (0.415, 0.470);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI => S_N) = (0.218, 0.232);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
     endspecify
 endmodule
