@@ -4,8 +4,14 @@ ALDUO := $(VENV)/bin/alduo
 STAGE := scripts/stage
 SIGNOFF := signoff run signoff/alduo.toml
 GDSTK := -D backend=gdstk -D out=build/gdstk
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := alduo_csa4
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/alduo/$(BLOCK)/base
+BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
-.PHONY: lib test unit cells prims extract liberty lib-check install signoff signoff-gdstk signoff-prims clean
+.PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean
 
 lib: cells extract liberty
 
@@ -49,10 +55,22 @@ lib-check: liberty
 unit: install | build
 	$(STAGE) pytest $(PYTHON) -m pytest -q tests
 
+# The flow's results, logs and reports all go under build/block, which is emptied first
+block: liberty
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	$(STAGE) block-platform $(PYTHON) -m alduo.block.platform -o build/platform/alduo
+	$(STAGE) block-models $(PYTHON) -m alduo.block.csa4 --models build/cells --work $(BLOCK_WORK)/sim-models
+	$(STAGE) block-flow bash -o pipefail -c '$(BLOCK_FLOW) > $(BLOCK_WORK)/flow.log 2>&1 \
+		|| { tail -n 30 $(BLOCK_WORK)/flow.log; exit 1; }'
+	tac $(BLOCK_WORK)/flow.log | sed '/^Log  *Elapsed/q' | tac | grep -v '^make'
+	$(STAGE) block-routed $(PYTHON) -m alduo.block.csa4 --netlist $(BLOCK_RESULTS)/6_final.v \
+		--source blocks/$(BLOCK).v --models build/cells --work $(BLOCK_WORK)/sim-routed
+
 signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef
 
-signoff: lib
+signoff: lib block
 	$(STAGE) signoff bash -o pipefail -c 'backend=$$(cat build/backend) && $(SIGNOFF) -D backend=$$backend | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
