@@ -10,7 +10,8 @@ from alduo.block import csa4, platform
 from conftest import ROOT, need
 
 CASES = ROOT / "tests" / "cases" / "block"
-CELLS = ["alduo__buf_8", "alduo__cplxor2_dd_1", "alduo__fa_dd_1", "alduo__fa_sd_1", "alduo__tap_1"]
+CELLS = ["alduo__buf_8", "alduo__cplxor2_dd_1", "alduo__fa_dd_1", "alduo__fa_sd_1", "alduo__fill_1",
+         "alduo__fill_2", "alduo__fill_4", "alduo__tap_1"]
 
 
 def flow_home():
@@ -101,14 +102,14 @@ def test_merged_lef_puts_the_site_first_and_holds_every_cell(tmp_path, views):
 def test_config_names_our_site_layers_and_cells_only(tmp_path, views):
     out, _, fills = generate(tmp_path, views)
     config = (out / "config.mk").read_text()
-    assert fills == []
+    assert fills == ["alduo__fill_1", "alduo__fill_2", "alduo__fill_4"]
     for line in ("export PLACE_SITE = alduo_site", "export MIN_ROUTING_LAYER = met1",
                  "export MAX_ROUTING_LAYER = met4", "export TAP_CELL_NAME = alduo__tap_1",
                  "export SKIP_REPAIR_TIE_FANOUT = 1"):
         assert line in config.splitlines()
     assert "sky130_fd_sc_hd__" not in config
     assert "TIEHI" not in config and "MIN_BUF_CELL" not in config
-    assert re.search(r"^export FILL_CELLS \?= *$", config, re.MULTILINE)
+    assert "export FILL_CELLS ?= alduo__fill_1 alduo__fill_2 alduo__fill_4" in config.splitlines()
     for name in platform.HOOKS + ("pdn.tcl", "alduo.lyt", "config.mk"):
         assert (out / name).is_file()
     lyt = (out / "alduo.lyt").read_text()
@@ -116,13 +117,16 @@ def test_config_names_our_site_layers_and_cells_only(tmp_path, views):
     assert "<layer-properties_file>alduo.lyp</layer-properties_file>" in lyt
 
 
-def test_fill_cells_are_listed_once_drawn(tmp_path, views):
-    fill = (views["lef_dir"] / "alduo__tap_1.lef").read_text().replace("alduo__tap_1", "alduo__fill_2")
-    (views["lef_dir"] / "alduo__fill_2.lef").write_text(fill)
-    (views["gds_dir"] / "alduo__fill_2.gds").write_bytes(b"stand-in")
+def test_fill_cells_are_listed_only_where_drawn(tmp_path, views):
+    for name in ("alduo__fill_1", "alduo__fill_4"):
+        (views["lef_dir"] / f"{name}.lef").unlink()
     out, _, fills = generate(tmp_path, views)
     assert fills == ["alduo__fill_2"]
     assert "export FILL_CELLS ?= alduo__fill_2" in (out / "config.mk").read_text().splitlines()
+    (views["lef_dir"] / "alduo__fill_2.lef").unlink()
+    out, _, fills = generate(tmp_path, views)
+    assert fills == []
+    assert re.search(r"^export FILL_CELLS \?= *$", (out / "config.mk").read_text(), re.MULTILINE)
 
 
 @pytest.mark.parametrize("drop, message", [
