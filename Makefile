@@ -4,7 +4,7 @@ ALDUO := $(VENV)/bin/alduo
 STAGE := scripts/stage
 SIGNOFF := signoff run signoff/alduo.toml
 GDSTK := -D backend=gdstk -D out=build/gdstk
-FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME ?= /opt/orfs/flow
 BLOCK := alduo_csa4
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/alduo/$(BLOCK)/base

@@ -245,7 +245,8 @@ def test_rows_hook_fails_without_rows(tmp_path, views):
     assert "the floorplan has no rows" in run.stdout + run.stderr
 
 
-@pytest.mark.parametrize("powered, marked", [([], 0), (["VPWR", "VGND", "VPB", "VNB"], 2), (["VPWR", "VGND"], 0)])
+@pytest.mark.parametrize("powered, marked", [([], 0), (["VPWR", "VGND", "VPB", "VNB"], 2), (["VPWR", "VGND"], 0),
+                                            (["VPWR", "VPB"], 0)])
 def test_dont_touch_hook_marks_every_net_and_each_powered_instance(tmp_path, views, powered, marked):
     out, _, _ = generate(tmp_path, views)
     connect = "".join(f"add_global_connection -net {{{'VPWR' if pin in ('VPWR', 'VPB') else 'VGND'}}} "
@@ -330,18 +331,25 @@ def test_routed_netlist_with_its_instances_and_taps_passes():
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t.replace("    // PARITY", "    alduo__buf_8 rebuffer1 (.A(co), .X(co_far));\n    // PARITY"),
      "adds alduo__buf_8 rebuffer1"),
+    (lambda t: t.replace("    // PARITY", "    sky130_fd_sc_hd__buf_4 rebuffer2 (.A(co), .X(co_far));\n    // PARITY"),
+     "adds sky130_fd_sc_hd__buf_4 rebuffer2"),
+    (lambda t: t.replace("    // PARITY", "    alduo__fa_sd_1 \\first0  (.A(a[0]));\n    // PARITY"),
+     "instance first0 appears twice"),
     (lambda t: re.sub(r"\n\s*alduo__cplxor2_dd_1 parity \(.*?\);", "", t, flags=re.DOTALL),
      "has lost alduo__cplxor2_dd_1 parity"),
     (lambda t: t.replace("alduo__fa_dd_1 second2", "alduo__fa_dd_2 second2"),
      "second2 is alduo__fa_dd_2 in the routed netlist"),
 ])
 def test_routed_netlist_that_changed_an_instance_fails(edit, message):
-    problems = csa4.instance_problems(edit(SOURCE), SOURCE)
+    try:
+        problems = csa4.instance_problems(edit(SOURCE), SOURCE)
+    except csa4.SimulationError as error:
+        problems = [str(error)]
     assert any(message in line for line in problems), problems
 
 
 def test_source_without_our_cells_fails():
-    assert "the source netlist holds no instance of our cells" in csa4.instance_problems("", "")
+    assert "the source netlist holds no instance" in csa4.instance_problems("", "")
 
 
 # SIMULATION
@@ -353,11 +361,11 @@ def test_structural_netlist_matches_every_sum(tmp_path):
     assert problems == []
 
 
-def test_copy_with_swapped_rails_fails(tmp_path):
+@pytest.mark.parametrize("patch", ["rail_swap.patch", "parity_swap.patch"])
+def test_copy_with_swapped_rails_fails(tmp_path, patch):
     need("iverilog")
     shutil.copytree(ROOT / "blocks", tmp_path / "blocks")
-    subprocess.run([need("patch"), "-p1", "-s", "-d", str(tmp_path), "-i", str(CASES / "rail_swap.patch")],
-                   check=True)
+    subprocess.run([need("patch"), "-p1", "-s", "-d", str(tmp_path), "-i", str(CASES / patch)], check=True)
     _, problems = csa4.simulate(tmp_path / "blocks" / "alduo_csa4.v", ROOT / "cells", tmp_path / "run",
                                 tmp_path / "blocks" / "alduo_csa4_tb.v")
     assert f"{csa4.VECTORS} of {csa4.VECTORS} vectors mismatch" in problems

@@ -12,10 +12,9 @@ NETLIST = "blocks/alduo_csa4.v"
 # Cells that the flow adds and that write_verilog may keep; they hold no logic
 PHYSICAL = {"alduo__tap_1", "alduo__fill_1", "alduo__fill_2", "alduo__fill_4"}
 
-INPUT_BITS = 19              # a, b, c, c_n (4 each), ci, ci_n, k
 OUTPUT_BITS = 20             # sum, sum_n, carry, carry_n (4 each), co, co_n, p, p_n
 VECTORS = 1 << 14            # every a, b, c, ci and k
-SIMULATION_LIMIT = 600       # seconds, for a run that hangs
+HANG_LIMIT = 600             # seconds; a vvp run that takes this long has hung, and fails
 
 DONE = re.compile(r"^DONE vectors=(\d+) mismatches=(\d+)$")
 MISMATCH = re.compile(r"^MISMATCH vector=\d+ inputs=[0-9a-fxz]+ outputs=[0-9a-fxz]+ expected=[0-9a-f]+$")
@@ -113,9 +112,12 @@ def log_problems(text, count):
 
 # NETLIST
 def instances(text):
-    """Instance name to cell, for every instance of one of our cells."""
+    """Instance name to cell, for every instance in the netlist."""
     found = {}
-    for master, name in re.findall(r"^\s*(alduo__\w+)\s+(\\\S+|\w+)\s*\(", text, re.MULTILINE):
+    for master, name in re.findall(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|\w+)\s*\(", text, re.MULTILINE):
+        if master == "module":
+            continue
+        name = name.removeprefix("\\")
         if name in found:
             raise SimulationError(f"instance {name} appears twice")
         found[name] = master
@@ -134,7 +136,7 @@ def instance_problems(routed_text, reference_text):
         if routed[name] != expected[name]:
             problems.append(f"{name} is {routed[name]} in the routed netlist, {expected[name]} in the source")
     if not expected:
-        problems.append("the source netlist holds no instance of our cells")
+        problems.append("the source netlist holds no instance")
     return problems
 
 
@@ -159,9 +161,9 @@ def simulate(netlist, models, work, testbench=TESTBENCH):
         raise SimulationError(f"iverilog failed on {netlist}:\n{compile_run.stdout}{compile_run.stderr}")
     try:
         run = subprocess.run(["vvp", "-n", str(binary), f"+vectors={table}"], capture_output=True, text=True,
-                             timeout=SIMULATION_LIMIT)
+                             timeout=HANG_LIMIT)
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"vvp ran longer than {SIMULATION_LIMIT} s") from error
+        raise SimulationError(f"vvp ran longer than {HANG_LIMIT} s") from error
     (work / "simulation.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise SimulationError(f"vvp ended with exit code {run.returncode}")
