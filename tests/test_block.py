@@ -200,9 +200,17 @@ def test_klayout_tech_with_two_base_paths_fails():
 
 
 # TCL HOOKS
-def openroad(tmp_path, out, floorplan, hook):
+# Stand-ins for the flow's repair helpers, which the dont_touch hook replaces
+HELPERS = """
+proc repair_timing_helper { args } { puts "repair_timing ran" }
+proc repair_design_helper { } { puts "repair_design ran" }
+"""
+
+
+def openroad(tmp_path, out, floorplan, hook, helpers=HELPERS):
     script = tmp_path / "run.tcl"
     script.write_text(f"""
+{helpers}
 read_lef {out}/lef/{platform.TECH_LEF}
 read_lef {out}/lef/alduo.lef
 read_verilog {tmp_path}/top.v
@@ -210,6 +218,10 @@ link_design top
 {floorplan}
 source {out}/{hook}
 puts "hook passed"
+if {{ [llength [info procs repair_timing_helper]] }} {{
+  repair_timing_helper -setup
+  repair_design_helper
+}}
 exit
 """)
     (tmp_path / "top.v").write_text("module top (input a, output x);\n  wire m;\n"
@@ -257,6 +269,16 @@ def test_dont_touch_hook_marks_every_net_and_each_powered_instance(tmp_path, vie
     assert f"alduo: 3 nets and {marked} of 2 instances are dont_touch" in text, text
     assert "hook passed" in text
     assert "skipped in global connections" not in text
+    assert "alduo: repair_timing_helper skipped" in text and "alduo: repair_design_helper skipped" in text
+    assert " ran" not in text
+
+
+def test_dont_touch_hook_fails_in_a_flow_without_the_repair_helpers(tmp_path, views):
+    out, _, _ = generate(tmp_path, views)
+    run = openroad(tmp_path, out, "", "dont_touch.tcl", helpers="proc repair_timing_helper { args } { }")
+    text = run.stdout + run.stderr
+    assert "the flow has no procedure repair_design_helper to replace" in text
+    assert "hook passed" not in text
 
 
 # REFERENCE SUMS

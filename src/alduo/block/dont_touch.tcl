@@ -40,3 +40,13 @@ foreach inst [$block getInsts] {
   }
 }
 puts "alduo: $nets nets and $insts of [llength [$block getInsts]] instances are dont_touch"
+
+# REPAIR STEPS
+# The flow has no switch for the floorplan's repair_timing and the placement's repair_design, so their helpers
+# are replaced here by procedures that only say so. A flow without these helpers fails, so none can come back.
+foreach helper {repair_timing_helper repair_design_helper} {
+  if { [llength [info procs ::$helper]] == 0 } {
+    error "alduo: the flow has no procedure $helper to replace"
+  }
+  proc ::$helper { args } "puts {alduo: $helper skipped}"
+}
