@@ -1,0 +1,1 @@
+"""Placed and routed proof blocks and their checks."""

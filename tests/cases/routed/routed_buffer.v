@@ -1,0 +1,14 @@
+module pair (a, a_n, y, y_n);
+  input a;
+  input a_n;
+  output y;
+  output y_n;
+  wire x;
+  wire x_n;
+  wire x_n_1;
+
+  rc_tap tap_0 ();
+  rc_dbuf u1 (.A(a), .A_N(a_n), .Y(x), .Y_N(x_n));
+  rc_buf rebuffer_1 (.A(x_n), .Y(x_n_1));
+  rc_dbuf u2 (.A(x), .A_N(x_n_1), .Y(y), .Y_N(y_n));
+endmodule

@@ -1,0 +1,14 @@
+module pair (a, a_n, y, y_n);
+  input a;
+  input a_n;
+  output y;
+  output y_n;
+  wire x;
+  wire x_n;
+
+  rc_tap tap_0 ();
+  rc_tap tap_1 (.VPWR(VPWR), .VGND(VGND));
+  rc_fill fill_0 ();
+  rc_dbuf u1 (.A(a), .A_N(a_n), .Y(x), .Y_N(x_n));
+  rc_dbuf u2 (.A(x_n), .A_N(x), .Y(y), .Y_N(y_n));
+endmodule
