@@ -90,6 +90,7 @@ def test_skew_takes_the_largest_gap_in_either_order():
     assert skew.skew(skew.Arrival(0, 0, 0, 7), skew.Arrival(0, 0, 0, 0)) == (7, "earliest, true rail falling")
     assert skew.skew(skew.Arrival(0, 0, 0, 0), skew.Arrival(0, 0, 7, 0)) == (7, "earliest, true rail falling")
     assert skew.skew(skew.Arrival(9, 0, 0, 0), skew.Arrival(0, 0, 0, 7)) == (9, "latest, true rail rising")
+    assert skew.skew(skew.Arrival(0, 0, 0, 0), skew.Arrival(0, 9, 0, 7)) == (9, "latest, true rail rising")
 
 
 def test_worst_figure_in_either_order():

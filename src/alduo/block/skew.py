@@ -470,8 +470,8 @@ def sinks(netlist, cells):
             true_net, complement_net = instance.pins.get(true_pin), instance.pins.get(complement_pin)
             open_pins = [pin for pin, net in ((true_pin, true_net), (complement_pin, complement_net)) if net is None]
             if open_pins:
-                problems.append(f"{place}: {' and '.join(open_pins)} not connected, so the pair has no "
-                                f"{'rails' if len(open_pins) == 2 else 'complement'}")
+                problems.append(f"{place}: {' and '.join(open_pins)} not connected, so the pair has "
+                                f"{'no rail' if len(open_pins) == 2 else 'one rail'}")
                 continue
             if is_constant(true_net) and is_constant(complement_net):
                 if constant_value(true_net) == constant_value(complement_net):
