@@ -66,6 +66,9 @@ block: liberty
 	tac $(BLOCK_WORK)/flow.log | sed '/^Log  *Elapsed/q' | tac | grep -v '^make'
 	$(STAGE) block-routed $(PYTHON) -m alduo.block.csa4 --netlist $(BLOCK_RESULTS)/6_final.v \
 		--source blocks/$(BLOCK).v --models build/cells --work $(BLOCK_WORK)/sim-routed
+	$(STAGE) block-skew $(PYTHON) -m alduo.block.skew --netlist blocks/$(BLOCK).v \
+		--routed $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
+		--input-transition-ps 100 --output-load-ff 5 --pending signoff/pending
 
 signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef

@@ -42,5 +42,5 @@ module alduo_csa4 (
                             .S(sum[3]), .S_N(sum_n[3]), .CO(carry[3]), .CO_N(carry_n[3]));
 
     // PARITY
-    alduo__cplxor2_dd_1 parity (.A(co), .A_N(co_n), .B(carry[3]), .B_N(carry_n[3]), .X(p), .X_N(p_n));
+    alduo__cplxor2_dd_1 parity (.A(carry[3]), .A_N(carry_n[3]), .B(co), .B_N(co_n), .X(p), .X_N(p_n));
 endmodule

@@ -49,24 +49,26 @@ lands and the pending row is removed.
 
 ## First block
 
-We ran the command above without `--pending` on the files of the block branch (`wt-block`, not yet
-merged): its `blocks/alduo_csa4.v` and the routed netlist and SPEF that its flow had written. The
-Liberty was built from the least-size pull-ups (W 0.42 um, L 0.15 um). The block has 24 sinks, 14
-input pairs and 10 output port pairs.
+We ran the command of `make block` on the merged tree, after the flow had placed and routed
+`blocks/alduo_csa4.v`. The Liberty was built from the least-size pull-ups (W 0.42 um, L 0.15 um).
+The block has 24 sinks, 14 input pairs and 10 output port pairs.
 
 | corner | largest skew | where | misses |
 |---|---|---|---|
-| tt | 70.9 ps | ports sum[0]/sum_n[0] | 0 |
-| ss | 123.8 ps | ports sum[0]/sum_n[0] | 9 |
+| tt | 69.7 ps | ports carry[1]/carry_n[1] | 0 |
+| ss | 135.1 ps | ports carry[1]/carry_n[1] | 12 |
 
-At ss the misses are carry[3]/carry_n[3] at parity B/B_N (120.7 ps), the output port pairs carry[1],
-carry[2], carry[3], sum[0] to sum[3], and p/p_n (108.5 ps). This is the cells' own rail skew at ss,
-which the restore study already found above the bound at the least size, and not the wiring. The
-block's nets hold 21 to 104 ohm of wire, and no wire adds more than 2.2 ps (k_row, the single-rail
-net from k_buffer to first2/CI).
+At ss the misses are co/co_n at parity B/B_N (106.4 ps), c1[1] and c1[2] at second2 and second3
+CI/CI_N (103.7 and 103.9 ps), and nine output port pairs. This is the cells' own rail skew at ss,
+which the restore measurements already found above the bound at the least size, and not the
+wiring. These misses are listed in `signoff/pending` under `brief:case:routed-skew`, so `make block`
+passes on them, and no other check fails.
 
-The run also fails on one other check at tt: first3/CO drives 20.41 fF against its max_capacitance of
-20 fF. The net carries parity A (8.9 fF), the output port co (5 fF of stated load) and its wire.
+A first version of the block put co on the parity's pass input A. Then first3/CO drove 20.41 fF
+against its max_capacitance of 20 fF at tt (parity A at 8.9 fF, the port's stated 5 fF and the
+wire), which the check failed. The block now puts co on the parity's gate input B (2.4 fF) and
+carry[3] on A, which no longer breaks a limit. The hand check below was made on that first version;
+the pair it uses did not change.
 
 ## Hand check
 
