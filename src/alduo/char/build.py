@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -58,7 +57,7 @@ def _run_all(jobs, count):
         list(pool.map(one, jobs))
 
 
-def characterise(specs, corners, folder, count=None, layout="load"):
+def characterise(specs, corners, folder, count=None):
     """Simulate every cell at every corner; returns the measurements by (cell, corner) and the deck costs."""
     count = count or workers()
     folder = Path(folder)
@@ -76,11 +75,7 @@ def characterise(specs, corners, folder, count=None, layout="load"):
                             folder / name / f"{spec.name}-screen", [(spec, items)]))
         if logic:
             jobs.append(Job((name, "leakage"), engine.leakage, entry.corner, folder / name / "leakage", logic))
-    _run_all(jobs, count)
-    for job in jobs:
-        name, kind = job.key
-        results, cpu, instances = job.result
-        costs.append((name, kind, instances, cpu))
+    for name, kind, results in _collect(jobs, count, costs):
         for cell, values in results.items():
             found[(cell, name)]["leakage" if kind == "leakage" else "screen"] = values
 
@@ -94,19 +89,25 @@ def characterise(specs, corners, folder, count=None, layout="load"):
             picked = {(g, s) for (g, _, _), states in record["chosen"].items() for s in states}
             picked |= set(record["reference"].items())
             record["combos"] = sorted(picked, key=lambda gs: (spec.inputs.index(gs[0].true), gs[1]))
-        for deck_key, walks in grid_decks(logic, found, name, layout):
+        for deck_key, walks in grid_decks(logic, found, name):
             jobs.append(Job((name, deck_key), engine.simulate, entry.corner, folder / name / deck_key, walks))
-    _run_all(jobs, count)
-    for job in jobs:
-        name, kind = job.key
-        results, cpu, instances = job.result
-        costs.append((name, kind, instances, cpu))
+    for name, kind, results in _collect(jobs, count, costs):
         for cell, values in results.items():
             found[(cell, name)]["grid"].update(values)
     return found, costs
 
 
-def grid_decks(logic, found, corner_name, layout):
+def _collect(jobs, count, costs):
+    """Run the jobs, note each deck's cost, and give (corner, deck, results by cell)."""
+    _run_all(jobs, count)
+    for job in jobs:
+        name, kind = job.key
+        results, cpu, instances = job.result
+        costs.append((name, kind, instances, cpu))
+        yield name, kind, results
+
+
+def grid_decks(logic, found, corner_name):
     """Decks of the full grid, one a cell: one instance walks every load, transition and side state."""
     for spec in logic:
         combos = found[(spec.name, corner_name)]["combos"]

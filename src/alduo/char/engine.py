@@ -1,14 +1,13 @@
 """Simulation plan of one cell at one corner: side-state screening, the full grid, leakage."""
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from . import events as ev
-from .grid import SCREEN, TRANSITIONS_NS, ramp_s
+from .grid import ramp_s
 from .measure import MeasureError, edge, integral, mean_over
-from .spice import Instance, SimulationError, deck, op_deck, run
+from .spice import Instance, deck, op_deck, run
 
 START = 0.5e-9          # quiet time before the first event
 SETTLE = 3.0e-9         # after the ramp, for the outputs to settle

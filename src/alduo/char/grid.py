@@ -1,6 +1,5 @@
 """Index points, corners and per-cell limits of the characterisation."""
 
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,10 +50,6 @@ def corners(limits_path):
 def ramp_s(transition_ns):
     """Full length of a straight ramp whose 20-80% time is the index point."""
     return transition_ns * 1e-9 / 0.6
-
-
-def is_geometric(points):
-    return all(math.isclose(b / a, points[1] / points[0], rel_tol=0.02) for a, b in zip(points, points[1:]))
 
 
 def sizing_limits(table, family_name):

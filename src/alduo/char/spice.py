@@ -101,7 +101,7 @@ def op_deck(title, netlists, corner, instances, gmin=None):
     return text.replace("tran 10p 1e-09 0 100p", "op")
 
 
-def run(folder, text, timeout_count=None):
+def run(folder, text):
     """Run one deck in its own folder; returns the raw vectors and the CPU seconds used."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
