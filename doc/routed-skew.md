@@ -90,7 +90,7 @@ beyond it, with the coupling capacitance grounded and the sink's pin capacitance
 | arrival (sta) | 497.00 ps | 535.98 ps |
 
 The hand skew is 536.40 - 497.41 = 38.98 ps, the same as sta's to 0.01 ps. Each arrival is 0.41 ps
-later by hand, because sta looks the table up at the driver's effective capacitance (13.1 and 14.6 fF)
+later in the hand calculation, because sta looks the table up at the driver's effective capacitance (13.1 and 14.6 fF)
 rather than the total load. sta's wire delays are the Elmore values to 0.001 ps.
 
 On the synthetic case `tests/cases/routed/over.spef` (2 kohm driver tables, the complement wire
