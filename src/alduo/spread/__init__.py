@@ -1,0 +1,1 @@
+"""Spread benches: instances of a cell under mismatch, and the events that they walk through."""
