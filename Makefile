@@ -11,7 +11,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/alduo/$(BLOCK)/base
 BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
-.PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean
+.PHONY: lib test unit cells prims extract liberty lib-check spread-events install block signoff signoff-gdstk signoff-prims clean
 
 lib: cells extract liberty
 
@@ -48,6 +48,9 @@ extract: cells
 
 liberty: extract
 	$(STAGE) liberty $(ALDUO) lib
+
+spread-events: liberty
+	$(STAGE) spread-events $(PYTHON) -m alduo.spread.events -o benches/events
 
 lib-check: liberty
 	$(STAGE) lib-check $(ALDUO) lib --check
