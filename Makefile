@@ -11,7 +11,8 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/alduo/$(BLOCK)/base
 BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
-.PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean
+.PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean \
+	spread-decks spread-cross
 
 lib: cells extract liberty
 
@@ -69,6 +70,14 @@ block: liberty
 	$(STAGE) block-skew $(PYTHON) -m alduo.block.skew --netlist blocks/$(BLOCK).v \
 		--routed $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
 		--input-transition-ps 100 --output-load-ff 5 --pending signoff/pending
+
+# The spread decks are committed; a unit test holds them equal to what this writes from lib/
+spread-decks: liberty
+	$(STAGE) spread-decks $(PYTHON) -m alduo.spread.deck --lib build/lib -o benches
+
+# The array, a one-instance walk and one slot alone, without mismatch: about two and a half CPU minutes
+spread-cross: liberty
+	$(STAGE) spread-cross $(PYTHON) -m alduo.spread.cross fa_dd_1 --corner ss
 
 signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef
