@@ -82,6 +82,17 @@ def test_moves_lead_into_each_state_one_input_at_a_time():
         assert changed == [second.group.true]
 
 
+def test_the_walk_takes_the_order_with_the_fewest_moves_whatever_the_listed_order():
+    _, circuit = deck.circuit_of("alduo__fa_dd_1")
+    groups = ev.groups(circuit.inputs)
+    events = deck.read_events(CASES / "events_order.toml", "alduo__fa_dd_1")
+    assert deck.walk_order(events) == [0, 2, 1, 3]
+    for listed in (events, [events[0], events[3], events[2], events[1]]):
+        slots = deck.schedule(groups, listed)
+        assert sum(slot.listed is None for slot in slots) == 3      # one in the first round, two in the second
+        assert sorted(slot.listed for slot in slots if slot.listed is not None) == [0, 0, 1, 1, 2, 2, 3, 3]
+
+
 def test_the_leading_rail_alternates_and_flips_between_passes():
     _, circuit = deck.circuit_of("alduo__fa_dd_1")
     bench = deck.load_bench("alduo__fa_dd_1", EVENTS, ROOT / "lib")

@@ -1,1 +1,1 @@
-"""Spread benches: many mismatched instances of a cell in one deck, and the judgement of each."""
+"""Spread benches: instances of a cell under mismatch, and the events that they walk through."""

@@ -6,6 +6,7 @@ import math
 import sys
 import tomllib
 from dataclasses import dataclass
+from itertools import permutations
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -26,10 +27,11 @@ GAP_NS = 0.5                # between the two passes; the loads change halfway t
 RAIL_SKEW_NS = 0.1          # between the rails of a dual-rail pair
 STEP_NS = 0.2               # the PWL edge into each driver; 50 ps edges cost 10% more time points
 SWITCH_NS = 0.01
-MAX_STEP = "100p"           # the time step stays adaptive; this only caps it in quiet stretches
-# Against a run with a 2 ps step, the default reltol moves slow crossings by up to 15 ps. 2e-4 keeps
-# restore and settle times within about 10 ps and skews within 7 ps; 1e-4 halves that for 13% more
-# time points, which the cost budget does not leave
+# The time step stays adaptive; MAX_STEP only caps it in quiet stretches. Against a run with a 2 ps
+# step, the default reltol moves skews by up to 15 ps, 2e-4 by 7 ps. Restore and settle times lie on
+# slow tails, where the cap counts: within 9 ps at 100 ps and 15 ps at 250 ps, which saves a quarter
+# of the time points and keeps the eleven rows inside their CPU budget
+MAX_STEP = "250p"
 OPTIONS = ".option klu reltol=2e-4"
 RAW = "spread.raw"
 MANIFEST = "*% "
@@ -229,10 +231,40 @@ def load_bench(cell, events_dir, lib_dir, instances=INSTANCES):
 
 
 # SCHEDULE
+def walk_order(events):
+    """The listed events in the order that needs the fewest moves between them, the walk being run
+    round twice; the first listed event stays first, and ties keep the listed order."""
+    def before(event):
+        return dict(event.state, **{event.pin: 0 if event.direction == "rise" else 1})
+
+    def after(event):
+        return dict(event.state, **{event.pin: 1 if event.direction == "rise" else 0})
+
+    def moves(a, b):
+        return sum(after(a)[k] != before(b)[k] for k in before(b))
+
+    count = len(events)
+    if count > 9:       # past 9! orders a greedy walk stands in for the search
+        order, left = [0], list(range(1, count))
+        while left:
+            step = min(left, key=lambda k: (moves(events[order[-1]], events[k]), k))
+            order.append(step)
+            left.remove(step)
+        return order
+    best = None
+    for rest in permutations(range(1, count)):
+        order = (0,) + rest
+        cost = sum(moves(events[order[k]], events[order[(k + 1) % count]]) for k in range(count))
+        if best is None or cost < best[0]:
+            best = (cost, list(order))
+    return best[1]
+
+
 def schedule(groups, events, loads=("min", "max"), phase=0):
-    """Slots that walk through the listed events once a load, moving one input at a time into each
-    event's state. A pair's leading rail alternates from one dual-rail edge to the next, and the
+    """Slots that walk through the listed events once a load, in walk_order, moving one input at a
+    time into each event's state. A pair's leading rail alternates from one dual-rail edge to the next, and the
     second pass starts with the other rail, so each listed edge sees either rail lead."""
+    order = walk_order(events)
     first = events[0]
     state = {g.true: first.state.get(g.true, 0) for g in groups}
     state[first.pin] = 0 if first.direction == "rise" else 1
@@ -256,7 +288,8 @@ def schedule(groups, events, loads=("min", "max"), phase=0):
             slots.append(Slot(time, time + SLOT_NS, group, direction, lead, before, dict(state), load, listed))
             time += SLOT_NS
 
-        for index, event in enumerate(events):
+        for index in order:
+            event = events[index]
             target = dict(event.state, **{event.pin: 0 if event.direction == "rise" else 1})
             for group in groups:
                 if state[group.true] != target[group.true]:
