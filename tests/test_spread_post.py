@@ -192,6 +192,12 @@ def check_garbled_manifest(module, tmp_path, monkeypatch, capsys):
     assert status != 0 and "ok_share" not in out
 
 
+def check_manifest_without_logic(module, tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "spread.raw", vectors(spread()))
+    status, out = cli(module, tmp_path, monkeypatch, capsys, deck=CASES / "no_logic.sp")
+    assert status != 0 and "ok_share" not in out
+
+
 def check_prints_figures(module, tmp_path, monkeypatch, capsys):
     instances = spread()
     instances[3].skew_ps = 120
@@ -206,7 +212,7 @@ def check_prints_figures(module, tmp_path, monkeypatch, capsys):
 JUDGED = [check_share, check_missing_crossing, check_skew_order, check_skew_bound, check_restore_level,
           check_restore_window, check_later_rail]
 REFUSED = [check_missing_waveforms, check_garbled_waveforms, check_no_mismatch, check_missing_parameter,
-           check_garbled_manifest, check_prints_figures]
+           check_garbled_manifest, check_manifest_without_logic, check_prints_figures]
 
 
 @pytest.mark.parametrize("check", JUDGED, ids=lambda c: c.__name__)
