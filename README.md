@@ -114,6 +114,18 @@ routed netlist holds nothing that the source does not (`doc/routed-skew.md`). si
 check judges the routed GDS and ODB. `doc/alduo_csa4.png` is drawn by
 `klayout -zz -r doc/alduo_csa4_picture.py`.
 
+## Spread benches
+
+Each logic cell has a bench `spread_CELL` (`benches/spread_CELL.sp`, written by
+`python -m alduo.spread.deck` from `benches/events/CELL.toml` and the Liberty, `make spread-decks`):
+50 instances of the extracted cell, each with its own inverter drivers and loads, at min_capacitance
+and then max_capacitance, every input at its max_transition and every dual-rail pair with 100 ps
+between its rails, the leading rail alternating. signoff runs it twice at tt and at ss with mismatch,
+and `python -m alduo.spread.post` prints `ok_share` (the share of instances that restore within the
+window and keep every rail skew inside the bound) and `skew_p99_ps`, and lists every miss.
+`python -m alduo.spread.events` (`make spread-events`) chooses each cell's events at ss without
+mismatch. `doc/spread-bench.md` gives the method, the figures and the cost.
+
 ## Primitives
 
 FingeredFet takes nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt. Its w is the width of
