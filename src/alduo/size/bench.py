@@ -188,7 +188,7 @@ def simulate_all(jobs, corner, level, folder, workers=2):
 
 
 def leakage(variants, corner, folder):
-    """Mean leakage power over every legal input state, by variant label, and the CPU seconds."""
+    """Mean leakage power over every legal input state, by subcircuit name, and the CPU seconds."""
     specs = [dataclasses.replace(item.cell.spec, name=item.name, netlist=str(item.netlist)) for item in variants]
     try:
         found, cpu, _ = engine.leakage(corner, folder, specs)
@@ -197,5 +197,5 @@ def leakage(variants, corner, folder):
     out = {}
     for item in variants:
         powers = list(found[item.name].values())
-        out[item.label] = sum(powers) / len(powers)
+        out[item.name] = sum(powers) / len(powers)
     return out, cpu

@@ -22,6 +22,8 @@ STAGES = {                       # output nfet and pfet width, um; None keeps th
     "low": (1.0, 0.55),          # lower switching threshold
     "strong": (1.0, 1.26),       # the drawn ratio, half as wide again
     "strong-n": (1.3, 0.84),     # lower threshold with the drawn pfet
+    "strong-p": (1.0, 1.68),     # twice the drawn pfet, for the rising output at heavy load
+    "strongest": (1.3, 1.68),
 }
 COST = Condition(0.1, 5.0)       # tt condition of the energy figure
 INFINITE = math.inf
@@ -59,7 +61,7 @@ class Summary:
     skew: float                 # worst over every condition
     restore: float
     passes: bool
-    margin: float               # least of the skew and window margins, each a share of its limit
+    margin: float               # s; the lesser of bound less skew and window less restore
 
 
 def summarize(choice, figures, bound, window):
@@ -69,12 +71,12 @@ def summarize(choice, figures, bound, window):
     skew = max(f.skew for f in figures.values())
     restore = max(f.restore for f in figures.values())
     passes = skew <= bound and restore <= window
-    margin = min(1 - skew / bound, 1 - restore / window)
+    margin = min(bound - skew, window - restore)
     return Summary(choice, skew, restore, passes, margin)
 
 
 def pick(summaries):
-    """The passing choice with the most margin, the narrower one on a tie; None when none passes."""
+    """The passing choice with the most margin, the narrower pull-up on a tie; None when none passes."""
     passing = [s for s in summaries if s.passes]
     if not passing:
         return None
@@ -129,18 +131,18 @@ def sweep(cells, corner, level, work, workers):
     return out, cpu
 
 
-def cost(cells, picks, corner, level, work):
-    """Leakage and mean supply energy of an event at tt for the baseline and each cell's picks."""
+def cost(cells, listed, corner, level, work):
+    """Leakage and mean supply energy of an event at tt for the baseline and each cell's listed choices."""
     variants, owners = [], []
     for cell in cells:
-        for choice in [BASELINE] + [c for c in picks.get(cell.name, []) if c != BASELINE]:
+        for choice in [BASELINE] + [c for c in listed.get(cell.name, []) if c != BASELINE]:
             variants.append(make_variant(cell, choice, work / "netlists"))
             owners.append((cell.name, choice))
     outcomes, cpu = simulate(variants, [COST], corner, level, work / "cost-events")
     power, leak_cpu = leakage(variants, corner, work / "cost-leakage")
     out = {}
     for (name, choice), item, outcome in zip(owners, variants, outcomes):
-        out.setdefault(name, {})[choice] = (outcome.mean_energy(), power[item.label])
+        out.setdefault(name, {})[choice] = (outcome.mean_energy(), power[item.name])
     return out, cpu + leak_cpu
 
 
@@ -158,14 +160,17 @@ def dump(results, loads, params, corner_name, path):
 
 
 def load(path):
-    data = json.loads(Path(path).read_text())
-    results = {}
-    for row in data["rows"]:
-        choice = Choice(row["stage"], row["flavour"], row["width"])
-        condition = Condition(row["transition_ns"], row["load_ff"])
-        results.setdefault(row["cell"], {}).setdefault(choice, {})[condition] = Figure(
-            row["skew"], row["skew_at"], row["restore"], row["restore_at"])
-    return results, data["loads"], data["params"], data["corner"]
+    try:
+        data = json.loads(Path(path).read_text())
+        results = {}
+        for row in data["rows"]:
+            choice = Choice(row["stage"], row["flavour"], float(row["width"]))
+            condition = Condition(float(row["transition_ns"]), float(row["load_ff"]))
+            results.setdefault(row["cell"], {}).setdefault(choice, {})[condition] = Figure(
+                float(row["skew"]), row["skew_at"], float(row["restore"]), row["restore_at"])
+        return results, data["loads"], data["params"], data["corner"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path} is not a sweep's figures: {error!r}") from error
 
 
 # OUTPUT
@@ -182,14 +187,34 @@ def _table(head, body):
     return lines + ["| " + " | ".join(row) + " |" for row in body]
 
 
-def report(results, loads, params, sizes, costs=None):
-    """Markdown: per cell a matrix of worst skew and restore, the full figures, the picks and their cost."""
+def selected(results, params):
+    """Per cell, the rows that the notes compare: the least size, the pick (or the closest miss) and the
+    best of the other pull-up flavour, each as (role, Summary)."""
     bound, window = params["skew_bound_ps"] * 1e-12, params["restore_window_ns"] * 1e-9
-    lines, picks = [], {}
+    out = {}
     for cell, per_choice in results.items():
+        summaries = [summarize(c, f, bound, window) for c, f in per_choice.items()]
+        best = pick(summaries)
+        rows = [("least size", next(s for s in summaries if s.choice == BASELINE))]
+        if best is None:
+            best = max(summaries, key=lambda s: s.margin)
+            rows.append(("closest, fails", best))
+        else:
+            rows.append(("most margin", best))
+        others = [s for s in summaries if s.choice.flavour != best.choice.flavour]
+        other = pick(others) or max(others, key=lambda s: s.margin)
+        rows.append((f"best {other.choice.flavour}" + ("" if other.passes else ", fails"), other))
+        out[cell] = rows
+    return out
+
+
+def report(results, loads, params, sizes, costs=None):
+    """Markdown: per cell a matrix of worst skew and restore, the compared rows at each condition, their cost."""
+    bound, window = params["skew_bound_ps"] * 1e-12, params["restore_window_ns"] * 1e-9
+    lines = []
+    for cell, rows in selected(results, params).items():
+        per_choice = results[cell]
         summaries = {c: summarize(c, f, bound, window) for c, f in per_choice.items()}
-        best = pick(summaries.values())
-        picks[cell] = best
         lines += [f"## {cell}", "",
                   f"Worst skew (ps) / worst restore (ns) over {loads[cell]['min']:g} and {loads[cell]['max']:g} fF "
                   f"and {' and '.join(f'{t * 1000:g}' for t in TRANSITIONS_NS)} ps ramps; * passes both limits.", ""]
@@ -202,23 +227,30 @@ def report(results, loads, params, sizes, costs=None):
                     row.append("-" if s is None else f"{_ps(s.skew)} / {_ns(s.restore)}" + (" *" if s.passes else ""))
                 body.append(row)
         lines += _table(["output stage n/p um", "pull-up"] + [f"{w:g}" for w in WIDTHS], body) + [""]
-        if best is None:
-            closest = max(summaries.values(), key=lambda s: s.margin)
-            lines.append(f"No choice passes. Closest: {closest.choice.label()}, {_ps(closest.skew)} ps and "
-                         f"{_ns(closest.restore)} ns.")
-        else:
-            lines.append(f"Most margin: {best.choice.label()}, worst skew {_ps(best.skew)} ps, worst restore "
-                         f"{_ns(best.restore)} ns, margin {best.margin * 100:.0f}% of the nearer limit.")
-        lines.append("")
+
+        conditions = sorted(next(iter(per_choice.values())), key=lambda c: (c.load_ff, c.transition_ns))
+        body = []
+        for role, summary in rows:
+            figures = per_choice[summary.choice]
+            body.append([role, summary.choice.label()]
+                        + [f"{_ps(figures[c].skew)} / {_ns(figures[c].restore)}" for c in conditions]
+                        + [f"{_ps(bound - summary.skew)}", f"{_ps(window - summary.restore)}"])
+        lines += [f"Skew (ps) / restore (ns) at each condition, and the margins left by the worst of them:", ""]
+        lines += _table(["row", "choice"] + [c.label() for c in conditions] + ["skew margin ps", "window margin ps"],
+                        body) + [""]
+
         if costs and cell in costs:
             base_energy, base_leak = costs[cell][BASELINE]
             body = []
-            for choice, (energy, leak) in costs[cell].items():
-                body.append([choice.label(), f"{energy * 1e15:.1f}", f"{(energy / base_energy - 1) * 100:+.0f}%",
-                             f"{leak * 1e12:.1f}", f"{leak / base_leak:.2f}"])
-            lines += [f"Cost at tt, {COST.transition_ns * 1000:g} ps ramps, {COST.load_ff:g} fF:", ""]
-            lines += _table(["choice", "energy per event fJ", "vs least", "leakage pW", "x least"], body) + [""]
-    return "\n".join(lines), picks
+            for role, summary in rows:
+                energy, leak = costs[cell][summary.choice]
+                body.append([role, summary.choice.label(), f"{energy * 1e15:.1f}",
+                             f"{(energy / base_energy - 1) * 100:+.0f}%", f"{leak * 1e12:.0f}",
+                             f"{leak / base_leak:.2f}"])
+            lines += [f"Cost at tt: supply energy of an event, mean over every event with {COST.transition_ns * 1000:g} "
+                      f"ps ramps and {COST.load_ff:g} fF, and leakage, mean over every input state:", ""]
+            lines += _table(["row", "choice", "energy fJ", "vs least", "leakage pW", "x least"], body) + [""]
+    return "\n".join(lines)
 
 
 def detail(results):
@@ -242,7 +274,7 @@ def plot(results, loads, params, path):
 
     cells = list(results)
     figure, axes = pyplot.subplots(3, len(cells), figsize=(4.6 * len(cells), 10), squeeze=False, sharex=True)
-    colours = dict(zip(STAGES, ("tab:blue", "tab:orange", "tab:green", "tab:red")))
+    colours = dict(zip(STAGES, ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown")))
     styles = {"svt": "-", "hvt": "--"}
     bound, window = params["skew_bound_ps"], params["restore_window_ns"]
     top = {0: 3 * bound, 1: 3 * bound, 2: 2 * window}
@@ -310,13 +342,13 @@ def main(argv=None, out=sys.stdout):
             loads = {cell.name: cell.loads_ff for cell in cells}
         folder.mkdir(parents=True, exist_ok=True)
         dump(results, loads, params, entry.corner.name, folder / "sweep.json")
-        text, picks = report(results, loads, params, sizes)
+        rows = selected(results, params)
         costs = {}
         if not args.no_cost:
-            chosen = {name: [best.choice] for name, best in picks.items() if best is not None}
-            costs, cost_cpu = cost(cells, chosen, tt.corner, tt_params["restore_level"], work)
+            listed = {name: [summary.choice for _, summary in found] for name, found in rows.items()}
+            costs, cost_cpu = cost(cells, listed, tt.corner, tt_params["restore_level"], work)
             cpu += cost_cpu
-            text, picks = report(results, loads, params, sizes, costs)
+        text = report(results, loads, params, sizes, costs)
     except (BenchError, search.SearchError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
@@ -327,7 +359,7 @@ def main(argv=None, out=sys.stdout):
     print(text, file=out)
     print(f"wrote {folder / 'sweep.md'}, {folder / 'sweep.tsv'}, {folder / 'sweep.png'}; "
           f"{cpu:.0f} CPU s of ngspice", file=out)
-    misses = [name for name, best in picks.items() if best is None]
+    misses = [name for name, found in rows.items() if not found[1][1].passes]
     if misses:
         print(f"no choice passes for {', '.join(misses)}", file=out)
     return 0
