@@ -75,7 +75,7 @@ def check_resizes_the_output_stage(module):
 def check_found_by_nets_not_order(module):
     lines = XOR.splitlines()
     devices = [k for k, line in enumerate(lines) if line.startswith("X")]
-    shuffled = [line for line in lines]
+    shuffled = list(lines)
     order = devices[:]
     random.Random(7).shuffle(order)
     for at, source in zip(devices, order):

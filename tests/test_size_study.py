@@ -214,6 +214,7 @@ def test_reproduction(tmp_path, name):
     entry, params = search.corner_of(LIMITS, "ss")
     cell = bench.cell_of(name, netlist)
     least = bench.variant(cell, "least", f"{name}__least", tmp_path, restore=reproduce.LEAST)
-    (found,), _ = bench.simulate([least], [reproduce.CONDITION], entry.corner, params["restore_level"], tmp_path / "run")
+    (found,), _ = bench.simulate([least], [reproduce.CONDITION], entry.corner, params["restore_level"],
+                                 tmp_path / "run")
     skew = found.worst_skew()[0] * 1e12
     assert reproduce.within(skew, reproduce.TARGETS_PS[name]), f"{skew:.1f} ps against {reproduce.TARGETS_PS[name]} ps"

@@ -1,6 +1,7 @@
 """Design-choice sweep: pull-up width and flavour against output stage, at both ends of the load range."""
 
 import argparse
+import importlib.util
 import json
 import math
 import sys
@@ -247,8 +248,9 @@ def report(results, loads, params, sizes, costs=None):
                 body.append([role, summary.choice.label(), f"{energy * 1e15:.1f}",
                              f"{(energy / base_energy - 1) * 100:+.0f}%", f"{leak * 1e12:.0f}",
                              f"{leak / base_leak:.2f}"])
-            lines += [f"Cost at tt: supply energy of an event, mean over every event with {COST.transition_ns * 1000:g} "
-                      f"ps ramps and {COST.load_ff:g} fF, and leakage, mean over every input state:", ""]
+            lines += [f"Cost at tt: supply energy of an event, mean over every event with "
+                      f"{COST.transition_ns * 1000:g} ps ramps and {COST.load_ff:g} fF, and leakage, mean over every "
+                      "input state:", ""]
             lines += _table(["row", "choice", "energy fJ", "vs least", "leakage pW", "x least"], body) + [""]
     return "\n".join(lines)
 
@@ -328,6 +330,9 @@ def main(argv=None, out=sys.stdout):
     args = parser.parse_args(argv)
 
     folder, work = Path(args.out), Path(args.work)
+    if importlib.util.find_spec("matplotlib") is None:
+        print("sweep: the plot needs matplotlib (pip install -e '.[study]')", file=sys.stderr)
+        return 1
     try:
         entry, params = search.corner_of(args.limits, "ss")
         tt, tt_params = search.corner_of(args.limits, "tt")
