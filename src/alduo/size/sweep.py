@@ -103,10 +103,6 @@ def make_variant(cell, choice, folder):
     return variant(cell, choice.label(), choice.name(cell.name), folder, restore, nfet, pfet)
 
 
-def choices():
-    return [Choice(stage, flavour, width) for stage in STAGES for flavour in FLAVOURS for width in WIDTHS]
-
-
 def sweep(cells, corner, level, work, workers):
     """Every choice of every cell at both loads and both ramps; returns {cell: {choice: {condition: Figure}}}."""
     jobs, made = [], {}
@@ -196,7 +192,10 @@ def selected(results, params):
     for cell, per_choice in results.items():
         summaries = [summarize(c, f, bound, window) for c, f in per_choice.items()]
         best = pick(summaries)
-        rows = [("least size", next(s for s in summaries if s.choice == BASELINE))]
+        least = [s for s in summaries if s.choice == BASELINE]
+        if not least:
+            raise BenchError(f"{cell}: no figures of the least size ({BASELINE.label()})")
+        rows = [("least size", least[0])]
         if best is None:
             best = max(summaries, key=lambda s: s.margin)
             rows.append(("closest, fails", best))
