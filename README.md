@@ -126,6 +126,16 @@ window and keep every rail skew inside the bound) and `skew_p99_ps`, and lists e
 `python -m alduo.spread.events` (`make spread-events`) chooses each cell's events at ss without
 mismatch. `doc/spread-bench.md` gives the method, the figures and the cost.
 
+## Sizing choices
+
+`python -m alduo.size.reproduce` measures the rail skew of the least pull-ups at ss with ideal
+100 ps ramps and 5 fF on edited copies of the extracted netlists, and compares it with the figures
+that the sizing study must reproduce (exit 1 while one misses by more than 10%).
+`python -m alduo.size.sweep --jobs 3` sweeps the pull-up width and flavour and the output stage of
+the three CPL cells at ss (about 35 minutes on 3 cores; the plot needs `pip install -e '.[study]'`)
+into `build/sizing/`. `doc/sizing-choices.md` holds the results and the choice per cell. The study
+that sets the sizes, `alduo size`, is not built yet.
+
 ## Primitives
 
 FingeredFet takes nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt. Its w is the width of
