@@ -12,7 +12,7 @@ BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/b
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
 .PHONY: lib test unit cells prims extract liberty lib-check spread-events install block signoff signoff-gdstk \
-	signoff-prims clean spread-decks spread-cross
+	signoff-prims clean spread-decks spread-cross datasheets
 
 lib: cells extract liberty
 
@@ -81,6 +81,11 @@ spread-decks: liberty
 # The array, a one-instance walk and one slot alone, without mismatch: about two and a half CPU minutes
 spread-cross: liberty
 	$(STAGE) spread-cross $(PYTHON) -m alduo.spread.cross fa_dd_1 --corner ss
+
+# Sheets of the central cells from the committed Liberty and a signoff run's spread figures
+DATASHEET_RUN ?= build/signoff/alduo-pdkmaster
+datasheets: install
+	$(PYTHON) -m alduo.datasheet --signoff $(DATASHEET_RUN) --out doc/datasheets
 
 signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef
