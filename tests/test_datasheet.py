@@ -67,6 +67,7 @@ def check_sheets(module, tmp_path, capsys):
     assert "skew_p99_ps" not in sheets["buf_8"].split("## Restore and skew")[1]
     assert "The sizing study has not run" in sheets["fa_dd_1"]
     assert "Only tt and ss were measured" in sheets["fa_sd_1"]
+    assert "| CO | `(A & B) \\| (A & CI) \\| (B & CI)` |" in sheets["fa_sd_1"]
 
 
 def check_hand_reading(module, tmp_path, capsys):

@@ -481,7 +481,10 @@ def render(sheet, command, generated_on, run, run_commit, sizing_path, limits_pa
 
     # Function
     lines += ["## Function", "", "| output | function |", "|---|---|"]
-    lines += [f"| {name} | `{sheet.family.FUNCTION[name]}` |" for name in c.outputs]
+    for name in c.outputs:
+        # A pipe splits a table cell even inside a code span, so it is escaped
+        expression = sheet.family.FUNCTION[name].replace("|", "\\|")
+        lines.append(f"| {name} | `{expression}` |")
     lines += ["", legal_text(sheet.family, c), ""]
 
     # Pins
