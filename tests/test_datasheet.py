@@ -235,3 +235,19 @@ def test_a_planted_bug_is_caught(patch, tmp_path, capsys):
                 check_one(module, folder, capsys, GARBLED[0])
             else:
                 check_one(module, folder, capsys)
+
+
+# COMMIT OF THE GENERATING TREE
+def test_commit_names_uncommitted_changes(tmp_path):
+    need("git")
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=alduo", "-c", "user.email=alduo@localhost"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / "a.txt").write_text("one\n")
+    subprocess.run(git + ["add", "a.txt"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "one"], check=True)
+    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    assert datasheet.commit_of(tmp_path) == head
+    (tmp_path / "a.txt").write_text("two\n")
+    assert datasheet.commit_of(tmp_path) == f"{head} with uncommitted changes"
+    with pytest.raises(datasheet.SheetError):
+        datasheet.commit_of(tmp_path / "nothing")
