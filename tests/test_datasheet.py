@@ -205,6 +205,8 @@ PLANTED = {
     "missing_post_log.patch": [check_missing_post_log],
     "garbled_as_zero.patch": [check_garbled_figure],
     "least_size_default.patch": [check_missing_sizing_key],
+    "margin_unread.patch": ["check_sizing_study_fields"],
+    "half_margin_kept.patch": ["check_base_width_without_margin"],
 }
 
 
@@ -226,6 +228,7 @@ def planted(patch, tmp_path):
 def test_a_planted_bug_is_caught(patch, tmp_path, capsys):
     module = planted(patch, tmp_path)
     for check_one in PLANTED[patch]:
+        check_one = globals()[check_one] if isinstance(check_one, str) else check_one
         folder = tmp_path / check_one.__name__
         folder.mkdir()
         with pytest.raises(AssertionError):
@@ -251,3 +254,44 @@ def test_commit_names_uncommitted_changes(tmp_path):
     assert datasheet.commit_of(tmp_path) == f"{head} with uncommitted changes"
     with pytest.raises(datasheet.SheetError):
         datasheet.commit_of(tmp_path / "nothing")
+
+
+# SIZING STUDY'S FIELDS
+STUDIED = """
+model = "pfet_01v8_hvt"
+base_w = 0.55
+margin_w = 0.2
+stage = {wn = 1.0, wp = 0.55}
+
+[fa_dd.limits.ss]
+max_transition_ns = {A = 0.3}
+"""
+
+
+def check_sizing_study_fields(module, tmp_path, capsys):
+    # [fa_dd] is the table's last, so the study's fields appended here land in it
+    assert SIZING.read_text().rstrip().rsplit("\n[", 1)[1].startswith("fa_dd]")
+    sizing = tmp_path / "restore.toml"
+    sizing.write_text(SIZING.read_text() + STUDIED)
+    status, err = generate(module, tmp_path, capsys, **{"--sizing": sizing})
+    assert status == 0, err
+    text = (tmp_path / "sheets" / "fa_dd_1.md").read_text()
+    for line in ("| base W, least that restores full swing at ss (um) | 0.55 |", "| margin W (um) | 0.2 |",
+                 "| pull-up model in the sizing table | pfet_01v8_hvt |", "| output inverters Wn / Wp (um) | 1 / 0.55 |",
+                 "| ss | max_transition_ns | A | 0.3 |",
+                 "The sizing table names pfet_01v8_hvt, while the cell recipe draws pfet_01v8."):
+        assert line in text
+    assert "The sizing study has not run" not in text
+
+
+def check_base_width_without_margin(module, tmp_path, capsys):
+    sizing = edited(SIZING, tmp_path, "[fa_dd]\n", "[fa_dd]\nbase_w = 0.55\n")
+    refused(*generate(module, tmp_path, capsys, **{"--sizing": sizing}), "base_w without margin_w")
+
+
+def test_sizing_study_fields_are_shown(tmp_path, capsys):
+    check_sizing_study_fields(datasheet, tmp_path, capsys)
+
+
+def test_a_base_width_without_its_margin_is_refused(tmp_path, capsys):
+    check_base_width_without_margin(datasheet, tmp_path, capsys)
