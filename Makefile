@@ -12,6 +12,7 @@ BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/b
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
 .PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean
+.PHONY: spread
 
 lib: cells extract liberty
 
@@ -51,6 +52,11 @@ liberty: extract
 
 lib-check: liberty
 	$(STAGE) lib-check $(ALDUO) lib --check
+
+# Every single-pair event of the central cells with mismatch at every corner and temperature; hours of CPU.
+# It writes doc/spread.md and build/spread/, and is not part of make test.
+spread: liberty
+	$(STAGE) spread $(PYTHON) -m alduo.spread.study
 
 unit: install | build
 	$(STAGE) pytest $(PYTHON) -m pytest -q tests
