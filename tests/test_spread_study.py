@@ -193,10 +193,9 @@ def check_header(module):
 
 
 @pytest.fixture(scope="module")
-def written():
+def written(tmp_path_factory):
     """A max_transition deck of cplxor2_dd_1 with its full event list, from the committed Liberty."""
-    folder = ROOT / "build" / "test_spread_study"
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = tmp_path_factory.mktemp("events")
     family, circuit = decks.circuit_of("alduo__cplxor2_dd_1")
     listed = study.full_events(circuit.inputs, family.FUNCTION)
     (folder / "alduo__cplxor2_dd_1.toml").write_text(study.events_text("alduo__cplxor2_dd_1", listed))
@@ -322,7 +321,8 @@ def test_the_command_fails_without_its_inputs(tmp_path):
     args = ["--only", "buf_8:tt:25", "--work", str(tmp_path / "w"),
             "--doc", str(tmp_path / "spread.md"), "--no-compare"]
     assert study.main(args + ["--extracted", str(tmp_path / "none"), "--lib", str(LIBERTY)]) == 1
-    assert study.main(args + ["--extracted", str(ROOT / "build" / "extracted"), "--lib", str(tmp_path)]) == 1
+    (tmp_path / "alduo__buf_8.spice").write_text("* a stand-in netlist\n")
+    assert study.main(args + ["--extracted", str(tmp_path), "--lib", str(tmp_path / "none")]) == 1
     assert study.main(args + ["--limits", str(tmp_path / "none.toml")]) == 1
     assert study.main(args[2:] + ["--only", "buf_8:nokit:25"]) == 1
     assert study.main(args[2:] + ["--only", "buf_8:tt"]) == 1

@@ -270,6 +270,9 @@ class Record:
     misses: list = field(default_factory=list)          # (instance, slot, event, figure, value)
     figures: dict = field(default_factory=dict)
     cpu_s: float = 0.0
+    started: float = None                               # epoch seconds
+    ended: float = None
+    reused: bool = False
 
     def to_json(self):
         found = asdict(self)
@@ -287,7 +290,7 @@ def execute(job):
     """Simulate one deck and judge it as signoff's post script does; a failure is returned, not raised."""
     run, text, init, env, keep = job
     folder = Path(env["SIGNOFF_DIR"])
-    record = Record(run)
+    record = Record(run, started=time.time())
     started = time.process_time()
     try:
         record.cpu_s = simulate(folder, text, init)
@@ -309,6 +312,7 @@ def execute(job):
         if not keep and (folder / decks.RAW).exists():
             (folder / decks.RAW).unlink()
     record.cpu_s += time.process_time() - started
+    record.ended = time.time()
     (folder / "record.json").write_text(json.dumps(record.to_json()))
     return record
 
@@ -736,9 +740,13 @@ def document(rows, meta):
         ]
 
     lines += ["## Cost", ""]
-    lines += [f"The run took {meta['wall_s'] / 60:.1f} minutes of wall time and {meta['cpu_s'] / 60:.1f} CPU "
-              f"minutes ({meta['runs']} decks and the comparison) on {meta['workers']} workers of this "
-              f"machine's {meta['cores']} usable cores."]
+    lines += [f"The {meta['runs']} decks ran in {meta['span_s'] / 60:.1f} minutes of wall time, from the first "
+              f"start to the last end, on {meta['workers']} workers of this machine's {meta['cores']} usable "
+              f"cores. They and the comparison took {meta['cpu_s'] / 60:.1f} CPU minutes, of which the comparison "
+              f"took {meta['compare_cpu_s'] / 60:.1f}."]
+    if meta["reused"]:
+        lines += ["", f"{meta['reused']} of the decks were taken from an earlier run with the same deck text "
+                  f"(`--reuse`), with that run's times. The command itself took {meta['wall_s'] / 60:.1f} minutes."]
     if meta.get("estimate"):
         lines += ["", meta["estimate"]]
     return "\n".join(lines) + "\n"
@@ -877,6 +885,8 @@ def main(argv=None, out=None, execute_run=execute):
     plots = plot(rows, work, params["skew_bound_ps"])
     wall = time.monotonic() - started
     cpu = sum(r.cpu_s for r in records) + compare_cpu + time.process_time() - own_cpu
+    timed = [r for r in records if r.started and r.ended]
+    span = max(r.ended for r in timed) - min(r.started for r in timed) if timed else 0.0
     reduced, guess = None, None
     if set(chosen) != set(full):
         _, text = estimate(records, full, workers_default())
@@ -890,7 +900,8 @@ def main(argv=None, out=None, execute_run=execute):
             "params": params, "points": sorted({(r.corner, r.temp) for r in chosen},
                                                key=lambda p: (CORNERS.index(p[0]), p[1])),
             "seeds": SEEDS, "cells": cells_meta, "reduced": reduced, "comparison": comparison,
-            "tt": corners["tt"], "wall_s": wall, "cpu_s": cpu, "runs": len(chosen), "workers": args.workers,
+            "tt": corners["tt"], "wall_s": wall, "span_s": span, "cpu_s": cpu, "compare_cpu_s": compare_cpu,
+            "reused": sum(r.reused for r in records), "runs": len(chosen), "workers": args.workers,
             "cores": len(os.sched_getaffinity(0)), "estimate": guess}
     Path(args.doc).write_text(document(rows, meta))
     print(f"\nwrote {args.doc} and {', '.join(str(p) for p in plots) or 'no plot'}; {wall / 60:.1f} min wall, "
@@ -918,6 +929,10 @@ def run_all(chosen, texts, corners, params, init, args, out, execute_run):
         if args.reuse and kept.is_file() and (folder / "deck.sp").is_file() and (folder / "deck.sp").read_text() == text:
             record = Record.from_json(json.loads(kept.read_text()))
             if not record.failed:
+                # The deck is written as its run starts and the record as it ends
+                record.started = record.started or (folder / "deck.sp").stat().st_mtime
+                record.ended = record.ended or kept.stat().st_mtime
+                record.reused = True
                 records.append(record)
                 continue
         jobs.append((run, text, init, environment(folder, corner, run.temp, run.seed, params), args.keep_waves))
