@@ -11,8 +11,8 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/alduo/$(BLOCK)/base
 BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
-.PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean
-.PHONY: spread
+.PHONY: lib test unit cells prims extract liberty lib-check install block signoff signoff-gdstk signoff-prims clean \
+	spread-decks spread-cross spread
 
 lib: cells extract liberty
 
@@ -53,11 +53,6 @@ liberty: extract
 lib-check: liberty
 	$(STAGE) lib-check $(ALDUO) lib --check
 
-# Every single-pair event of the central cells with mismatch at every corner and temperature; hours of CPU.
-# It writes doc/spread.md and build/spread/, and is not part of make test.
-spread: liberty
-	$(STAGE) spread $(PYTHON) -m alduo.spread.study
-
 unit: install | build
 	$(STAGE) pytest $(PYTHON) -m pytest -q tests
 
@@ -75,6 +70,19 @@ block: liberty
 	$(STAGE) block-skew $(PYTHON) -m alduo.block.skew --netlist blocks/$(BLOCK).v \
 		--routed $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
 		--input-transition-ps 100 --output-load-ff 5 --pending signoff/pending
+
+# The spread decks are committed; a unit test holds them equal to what this writes from lib/
+spread-decks: liberty
+	$(STAGE) spread-decks $(PYTHON) -m alduo.spread.deck --lib build/lib -o benches
+
+# The array, a one-instance walk and one slot alone, without mismatch: about two and a half CPU minutes
+spread-cross: liberty
+	$(STAGE) spread-cross $(PYTHON) -m alduo.spread.cross fa_dd_1 --corner ss
+
+# Every single-pair event of the central cells with mismatch at every corner and temperature; hours of CPU.
+# It writes doc/spread.md and build/spread/, and is not part of make test.
+spread: liberty
+	$(STAGE) spread $(PYTHON) -m alduo.spread.study
 
 signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef
