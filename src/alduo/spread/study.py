@@ -642,6 +642,11 @@ def document(rows, meta):
         "only when every deck of that seed passes at it. Two seeds give 100 instances a cell, corner and "
         "temperature.",
         "",
+        "The decks are written by `alduo.spread.deck` from the full list, as the CI benches are from theirs "
+        "(doc/spread-bench.md), and the study puts its own header in front: the kit's CORNER_mm section, "
+        "in which MC_MM_SWITCH is 1 and every device draws its own mismatch, the extracted cell, `.temp`, "
+        "`.option seed` and the corner's VDD and parameters.",
+        "",
         f"Each deck is judged by `alduo.spread.post`, as signoff's post script judges the CI bench. An instance "
         f"is good when, after every slot, each restored node that should be high reaches "
         f"{params['restore_level']:g} x VDD and each output is within 10% of its rail within "
@@ -749,6 +754,10 @@ def document(rows, meta):
                   f"(`--reuse`), with that run's times. The command itself took {meta['wall_s'] / 60:.1f} minutes."]
     if meta.get("estimate"):
         lines += ["", meta["estimate"]]
+    if meta.get("per_cell"):
+        lines += ["", "| cell | decks | mean CPU a deck (s) | greatest (s) |", "|---|---|---|---|"]
+        for cell, spent in meta["per_cell"].items():
+            lines.append(f"| {cell} | {len(spent)} | {np.mean(spent):.0f} | {max(spent):.0f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -902,6 +911,8 @@ def main(argv=None, out=None, execute_run=execute):
             "seeds": SEEDS, "cells": cells_meta, "reduced": reduced, "comparison": comparison,
             "tt": corners["tt"], "wall_s": wall, "span_s": span, "cpu_s": cpu, "compare_cpu_s": compare_cpu,
             "reused": sum(r.reused for r in records), "runs": len(chosen), "workers": args.workers,
+            "per_cell": {cell: [r.cpu_s for r in records if r.run.cell == cell and not r.failed]
+                         for cell in CELLS if any(r.run.cell == cell and not r.failed for r in records)},
             "cores": len(os.sched_getaffinity(0)), "estimate": guess}
     Path(args.doc).write_text(document(rows, meta))
     print(f"\nwrote {args.doc} and {', '.join(str(p) for p in plots) or 'no plot'}; {wall / 60:.1f} min wall, "
