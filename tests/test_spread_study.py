@@ -1,4 +1,5 @@
 import importlib.util
+import io
 import math
 import shutil
 import subprocess
@@ -180,6 +181,21 @@ def check_corners(module, tmp_path):
         module.corners_of(LIMITS, ["tt", "nokit"])
 
 
+def check_command_fails(module, tmp_path):
+    """Every deck of buf_8 at tt fails in ngspice, on an empty netlist, so the command must fail."""
+    need("ngspice")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "alduo__buf_8.spice").write_text("* an empty netlist, so that every run fails\n")
+    doc = tmp_path / "spread.md"
+    shown = io.StringIO()
+    code = module.main(["--only", "buf_8:tt:25", "--workers", "2", "--lib", str(LIBERTY), "--extracted",
+                        str(extracted), "--work", str(tmp_path / "work"), "--doc", str(doc), "--no-compare"], shown)
+    assert shown.getvalue().count("FAILED alduo__buf_8 tt 25 C") == 4
+    assert "| alduo__buf_8 | tt | 25 | failed |" in doc.read_text()
+    assert code == 1
+
+
 def check_header(module):
     corners, params = module.corners_of(LIMITS)
     text = module.runnable("Spread bench title\n* body\n", corners["sf"], 100, 7, params, "cell.spice")
@@ -290,19 +306,8 @@ def test_a_run_that_ngspice_fails_is_a_failed_record(tmp_path):
     assert study.summarise([found], instances_per_run=50)[0].ok_share is None
 
 
-def test_the_command_fails_on_a_failed_run(tmp_path, capsys):
-    need("ngspice")
-    extracted = tmp_path / "extracted"
-    extracted.mkdir()
-    (extracted / "alduo__buf_8.spice").write_text("* an empty netlist, so that every run fails\n")
-    doc = tmp_path / "spread.md"
-    code = study.main(["--only", "buf_8:tt:25", "--workers", "2",
-                       "--lib", str(LIBERTY), "--extracted", str(extracted), "--work", str(tmp_path / "work"),
-                       "--doc", str(doc), "--no-compare"])
-    assert code == 1
-    shown = capsys.readouterr().out
-    assert shown.count("FAILED alduo__buf_8 tt 25 C") == 4
-    assert "| alduo__buf_8 | tt | 25 | failed |" in doc.read_text()
+def test_the_command_fails_on_a_failed_run(tmp_path):
+    check_command_fails(study, tmp_path)
 
 
 def test_only_picks_the_runs_of_its_patterns():
@@ -342,6 +347,7 @@ PLANTED = {
     "default_supply.patch": [check_corners],
     "no_mismatch_section.patch": [check_header],
     "slow_sharp_edge.patch": [check_sharpen, sharp_edge_ps],
+    "failed_run_exits_zero.patch": [check_command_fails],
 }
 
 
@@ -354,7 +360,8 @@ def test_a_planted_bug_is_caught(tmp_path, written, patch):
     subprocess.run(["patch", "-p1", "--quiet", "-d", str(tmp_path), "-i", str(CASES / patch)], check=True)
     module = load(copy, f"spread_study_{patch.split('.')[0]}")
     for check in PLANTED[patch]:
-        arguments = {check_corners: (tmp_path,), check_sharpen: (written,), sharp_edge_ps: (tmp_path,)}
+        arguments = {check_corners: (tmp_path,), check_sharpen: (written,), sharp_edge_ps: (tmp_path,),
+                     check_command_fails: (tmp_path,)}
         with pytest.raises((AssertionError, KeyError)):
             value = check(module, *arguments.get(check, ()))
             if check is sharp_edge_ps:
