@@ -191,9 +191,64 @@ def check_command_fails(module, tmp_path):
     shown = io.StringIO()
     code = module.main(["--only", "buf_8:tt:25", "--workers", "2", "--lib", str(LIBERTY), "--extracted",
                         str(extracted), "--work", str(tmp_path / "work"), "--doc", str(doc), "--no-compare"], shown)
-    assert shown.getvalue().count("FAILED alduo__buf_8 tt 25 C") == 4
+
+    # Two seeds of max_transition decks, the default edges, out of 180 in the full study
+    assert "2 decks of 50 instances on 2 workers (180 in the full study)" in shown.getvalue()
+    assert shown.getvalue().count("FAILED alduo__buf_8 tt 25 C max_transition") == 2
     assert "| alduo__buf_8 | tt | 25 | failed |" in doc.read_text()
     assert code == 1
+
+
+def check_selection(module):
+    circuits = {cell: decks.circuit_of(cell)[1] for cell in module.CELLS}
+
+    # Seeds x edges x lead phases; fa_sd_1 and buf_8 have no input pair, so one lead phase
+    full = module.plan(circuits, module.CORNERS, module.TEMPERATURES)
+    assert {r.edge for r in full} == {"max_transition"}
+    assert len(full) == (2 * 2 + 2 + 2 * 2 + 2) * 5 * 3
+    both = module.plan(circuits, module.CORNERS, module.TEMPERATURES, edges=("sharp", "max_transition"))
+    assert len(both) == 2 * len(full)
+
+    picked = module.selected(full, ["cplxor2_dd_1:*:*", "fa_dd_1:ss:-40"])
+    assert {(r.cell, r.corner, r.temp) for r in picked if r.cell == "alduo__fa_dd_1"} == {("alduo__fa_dd_1", "ss", -40)}
+    assert len(picked) == 4 * 15 + 4
+    assert len(module.selected(full, ["*_dd_1:ss:-40", "fa_dd_1:ss:-40"])) == 8
+    for garbled in (["fa_dd_1:ss"], ["nokit:*:*"], ["cplxor2_dd_1:*:*", "nokit:*:*"],
+                    ["fa_dd_1:ss:-40", "fa_dd_1:nokit:25"], ["fa_dd_1:ss:40"]):
+        with pytest.raises(module.StudyError):
+            module.selected(full, garbled)
+
+
+def check_edges(module):
+    assert module.edges_of("max_transition") == ("max_transition",)
+    assert module.edges_of("max_transition,sharp") == module.edges_of("sharp, max_transition") == module.EDGES
+    for garbled in ("", "nokit", "sharp,nokit", "sharp,sharp", "sharp,", "sharp;max_transition"):
+        with pytest.raises(module.StudyError):
+            module.edges_of(garbled)
+
+
+def check_estimate(module):
+    def timed(cell, edge, cpu, failed=None):
+        found = module.Record(module.Run(cell, "tt", 25, edge, 0, 1), failed=failed)
+        found.cpu_s = cpu
+        return found
+
+    xor, buf = "alduo__cplxor2_dd_1", "alduo__buf_8"
+    full = [module.Run(cell, "ss", 100, "max_transition", 0, seed) for cell in (xor, buf) for seed in (1, 2, 3)]
+    records = [timed(xor, "max_transition", 40.0), timed(xor, "max_transition", 60.0),
+               timed(buf, "max_transition", 10.0), timed(buf, "max_transition", 0.5, failed="StudyError: ngspice"),
+               timed(buf, "sharp", 900.0)]
+    for order in (records, records[::-1]):
+        cpu, text = module.estimate(order, full, [3, 6], extra_s=30.0)
+        assert cpu == pytest.approx(3 * 50.0 + 3 * 10.0 + 30.0)
+        assert "3 workers" in text and "6 workers" in text
+
+    # A cell or edge of the plan without a measured deck leaves the time unknown
+    for plan in (full + [module.Run("alduo__fa_dd_1", "tt", 25, "max_transition", 0, 1)],
+                 full + [module.Run(buf, "tt", 25, "sharp", 0, 1), module.Run(xor, "tt", 25, "sharp", 0, 1)]):
+        cpu, text = module.estimate(records, plan, 3)
+        assert cpu is None and "unknown" in text
+    assert module.estimate([], full, 3)[0] is None
 
 
 def check_header(module):
@@ -311,15 +366,15 @@ def test_the_command_fails_on_a_failed_run(tmp_path):
 
 
 def test_only_picks_the_runs_of_its_patterns():
-    circuits = {cell: decks.circuit_of(cell)[1] for cell in study.CELLS}
-    full = study.plan(circuits, study.CORNERS, study.TEMPERATURES)
-    assert len(full) == (2 * 2 * 2 + 2 * 2 + 2 * 2 * 2 + 2 * 2) * 5 * 3
-    picked = study.selected(full, ["cplxor2_dd_1:*:*", "fa_dd_1:ss:-40"])
-    assert {(r.cell, r.corner, r.temp) for r in picked if r.cell == "alduo__fa_dd_1"} == {("alduo__fa_dd_1", "ss", -40)}
-    assert len(picked) == 8 * 15 + 8
-    for garbled in (["fa_dd_1:ss"], ["nokit:*:*"]):
-        with pytest.raises(study.StudyError):
-            study.selected(full, garbled)
+    check_selection(study)
+
+
+def test_edges_option():
+    check_edges(study)
+
+
+def test_full_study_estimate():
+    check_estimate(study)
 
 
 def test_the_command_fails_without_its_inputs(tmp_path):
@@ -331,6 +386,7 @@ def test_the_command_fails_without_its_inputs(tmp_path):
     assert study.main(args + ["--limits", str(tmp_path / "none.toml")]) == 1
     assert study.main(args[2:] + ["--only", "buf_8:nokit:25"]) == 1
     assert study.main(args[2:] + ["--only", "buf_8:tt"]) == 1
+    assert study.main(args + ["--edges", "nokit"]) == 1
     assert not (tmp_path / "spread.md").exists()
 
 
@@ -346,8 +402,12 @@ PLANTED = {
     "mean_unchecked.patch": [check_agreement],
     "default_supply.patch": [check_corners],
     "no_mismatch_section.patch": [check_header],
-    "slow_sharp_edge.patch": [check_sharpen, sharp_edge_ps],
+    "short_sharp_edge.patch": [check_sharpen, sharp_edge_ps],
     "failed_run_exits_zero.patch": [check_command_fails],
+    "both_edges_default.patch": [check_selection, check_command_fails],
+    "unmatched_pattern.patch": [check_selection],
+    "unknown_edge_dropped.patch": [check_edges],
+    "estimate_counts_failed.patch": [check_estimate],
 }
 
 
@@ -362,7 +422,8 @@ def test_a_planted_bug_is_caught(tmp_path, written, patch):
     for check in PLANTED[patch]:
         arguments = {check_corners: (tmp_path,), check_sharpen: (written,), sharp_edge_ps: (tmp_path,),
                      check_command_fails: (tmp_path,)}
-        with pytest.raises((AssertionError, KeyError)):
+        # A pytest.raises that sees nothing raised fails with pytest.fail.Exception
+        with pytest.raises((AssertionError, KeyError, pytest.fail.Exception)):
             value = check(module, *arguments.get(check, ()))
             if check is sharp_edge_ps:
                 assert value == pytest.approx(study.SHARP_NS * 1e3, abs=0.1)

@@ -29,6 +29,7 @@ SUPPLY = {"tt": 1.8, "ss": 1.6, "ff": 1.8, "sf": 1.8, "fs": 1.8}    # where the 
 PARAMETERS = ("skew_bound_ps", "restore_window_ns", "restore_level")
 SEEDS = (1, 2)
 EDGES = ("sharp", "max_transition")
+DEFAULT_EDGES = ("max_transition",)     # the CI benches' edges; sharp decks double the cost
 SHARP_NS = 0.010                # 20-80% of the sharp input edge
 DRAW_SHARE = 0.1                # decks of one seed differ at the operating point by less than this share of the spread
 
@@ -176,7 +177,7 @@ class Run:
         return "true rail first" if self.phase == 0 else "complement rail first"
 
 
-def plan(cells, corners, temperatures, seeds=SEEDS, edges=EDGES):
+def plan(cells, corners, temperatures, seeds=SEEDS, edges=DEFAULT_EDGES):
     """Every run of the study, grouped by corner and temperature; cells maps a name to its circuit."""
     runs = []
     for corner in corners:
@@ -635,12 +636,25 @@ def document(rows, meta):
         "between its rails, and the leading rail alternates from edge to edge. A second deck of each seed "
         "starts with the other rail, so every event sees each rail lead at each load.",
         "",
-        f"The inputs are driven either at the Liberty's max_transition, through the bench's own inverter and "
-        f"RC, or by an ideal source with a {SHARP_NS * 1e3:g} ps (20-80%) edge. The sharp deck keeps the "
-        "drivers' transistors off the pins, so at one seed both decks hold the same devices in the same order "
-        "and draw the same mismatch. An instance is therefore one deck position of one seed, and it is good "
-        "only when every deck of that seed passes at it. Two seeds give 100 instances a cell, corner and "
-        "temperature.",
+    ]
+    if "sharp" in meta["edges"]:
+        lines += [
+            f"The inputs are driven either at the Liberty's max_transition, through the bench's own inverter and "
+            f"RC, or by an ideal source with a {SHARP_NS * 1e3:g} ps (20-80%) edge. The sharp deck keeps the "
+            "drivers' transistors off the pins, so at one seed both decks hold the same devices in the same "
+            "order and draw the same mismatch.",
+        ]
+    else:
+        lines += [
+            "The inputs are driven at the Liberty's max_transition, through the bench's own inverter and RC, as "
+            f"in the CI benches. Decks driven by an ideal source with a {SHARP_NS * 1e3:g} ps (20-80%) edge are "
+            "an option (`--edges sharp,max_transition`) that doubles the cost, and they were not run here.",
+        ]
+    lines += [
+        "",
+        "The decks of one seed hold the same devices in the same order and draw the same mismatch. An instance "
+        "is therefore one deck position of one seed, and it is good only when every deck of that seed passes "
+        "at it. Two seeds give 100 instances a cell, corner and temperature.",
         "",
         "The decks are written by `alduo.spread.deck` from the full list, as the CI benches are from theirs "
         "(doc/spread-bench.md), and the study puts its own header in front: the kit's CORNER_mm section, "
@@ -778,38 +792,52 @@ def workers_default():
     return max(1, len(os.sched_getaffinity(0)) - 2)
 
 
-def estimate(records, full_plan, workers):
-    """The full plan's CPU and wall time, from each cell's mean CPU a run measured here."""
+def estimate(records, full_plan, workers, extra_s=0.0):
+    """The full plan's CPU and wall time, from the mean CPU a deck measured here for each cell and edge,
+    plus extra_s of CPU for what runs once. workers is one count or several."""
     spent = defaultdict(list)
     for record in records:
         if not record.failed:
-            spent[record.run.cell].append(record.cpu_s)
-    missing = sorted({run.cell for run in full_plan} - set(spent))
+            spent[(record.run.cell, record.run.edge)].append(record.cpu_s)
+    missing = sorted({(run.cell, run.edge) for run in full_plan} - set(spent))
     if missing:
-        return None, f"an unknown time, since no run of {', '.join(missing)} was measured here"
-    cpu = sum(np.mean(spent[run.cell]) for run in full_plan)
-    return cpu, f"{cpu / 3600:.1f} CPU hours, about {cpu / workers / 3600:.1f} hours of wall time on {workers} workers"
+        return None, ("an unknown time, since no deck of " + ", ".join(f"{cell} with {edge} edges" for cell, edge
+                                                                       in missing) + " was measured here")
+    cpu = sum(np.mean(spent[(run.cell, run.edge)]) for run in full_plan) + extra_s
+    counts = sorted(set(workers if isinstance(workers, (list, tuple)) else [workers]))
+    walls = " or ".join(f"{cpu / count / 3600:.1f} hours on {count} workers" for count in counts)
+    return cpu, f"{cpu / 3600:.1f} CPU hours, about {walls} of wall time"
 
 
 def selected(runs, patterns):
     """The runs that match a CELL:CORNER:TEMP pattern, the cell by its short name; fnmatch wildcards."""
-    found = []
     for pattern in patterns:
         if pattern.count(":") != 2:
             raise StudyError(f"--only {pattern!r} is not CELL:CORNER:TEMP")
-    for run in runs:
-        name = f"{decks.short_name(run.cell)}:{run.corner}:{run.temp}"
-        if any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns):
-            found.append(run)
-    if not found:
-        raise StudyError(f"no run matches {' '.join(patterns)}")
-    return found
+    names = [f"{decks.short_name(run.cell)}:{run.corner}:{run.temp}" for run in runs]
+
+    # A pattern that matches nothing is a mistyped selection, never an empty part of the study
+    for pattern in patterns:
+        if not any(fnmatch.fnmatchcase(name, pattern) for name in names):
+            raise StudyError(f"--only {pattern!r} matches no run of the study")
+    return [run for run, name in zip(runs, names) if any(fnmatch.fnmatchcase(name, p) for p in patterns)]
+
+
+def edges_of(text):
+    """The input edges of --edges, a comma-separated list of EDGES, in the study's order."""
+    found = [part.strip() for part in text.split(",")]
+    unknown = [part for part in found if part not in EDGES]
+    if unknown or len(set(found)) != len(found):
+        raise StudyError(f"--edges {text!r} is not a list of distinct edges from {', '.join(EDGES)}")
+    return tuple(edge for edge in EDGES if edge in found)
 
 
 def main(argv=None, out=None, execute_run=execute):
     parser = argparse.ArgumentParser(prog="python -m alduo.spread.study", description=__doc__)
     parser.add_argument("--only", nargs="+", default=["*:*:*"], metavar="CELL:CORNER:TEMP",
                         help="a reduced set, e.g. 'cplxor2_dd_1:*:*' 'fa_dd_1:ss:-40'")
+    parser.add_argument("--edges", default=",".join(DEFAULT_EDGES),
+                        help=f"input edges, from {','.join(EDGES)}; sharp doubles the decks")
     parser.add_argument("--workers", type=int, default=workers_default())
     parser.add_argument("--limits", default="signoff/alduo.limits.toml")
     parser.add_argument("--config", default="signoff/alduo.toml", help="signoff configuration, for [spice] init")
@@ -828,7 +856,8 @@ def main(argv=None, out=None, execute_run=execute):
     try:
         if args.workers < 1:
             raise StudyError("--workers must be 1 or more")
-        full = plan({cell: decks.circuit_of(cell)[1] for cell in CELLS}, CORNERS, TEMPERATURES)
+        edges = edges_of(args.edges)
+        full = plan({cell: decks.circuit_of(cell)[1] for cell in CELLS}, CORNERS, TEMPERATURES, edges=edges)
         chosen = selected(full, args.only)
         names = [c for c in CORNERS if c in {r.corner for r in chosen} | {"tt"}]
         corners, params = corners_of(args.limits, names)
@@ -849,8 +878,9 @@ def main(argv=None, out=None, execute_run=execute):
                 slots = decks.schedule(groups, bench.events, bench.loads, phase)
                 text = decks.deck_text(bench, slots, f"; lead phase {phase}")
                 texts[(cell, "max_transition", phase)] = text
-                texts[(cell, "sharp", phase)] = sharpen(text)
-            cells_meta[cell] = (len(events), len(slots), len(SEEDS) * len(EDGES) * len(phases(circuit)))
+                if "sharp" in edges:
+                    texts[(cell, "sharp", phase)] = sharpen(text)
+            cells_meta[cell] = (len(events), len(slots), len(SEEDS) * len(edges) * len(phases(circuit)))
     except (StudyError, decks.DeckError, OSError) as error:
         print(f"spread study: {error}", file=sys.stderr)
         return 1
@@ -898,17 +928,22 @@ def main(argv=None, out=None, execute_run=execute):
     span = max(r.ended for r in timed) - min(r.started for r in timed) if timed else 0.0
     reduced, guess = None, None
     if set(chosen) != set(full):
-        _, text = estimate(records, full, workers_default())
-        reduced = (f"This is a reduced set, {' '.join(args.only)} (CELL:CORNER:TEMP), which is {len(chosen)} of "
-                   f"the full study's {len(full)} decks. The full study was left for later.")
-        guess = (f"From each cell's mean CPU time a deck here, the full study would take {text}. The estimate "
-                 "holds only as far as the points run here stand for the others.")
+        _, text = estimate(records, full, [args.workers, workers_default()], compare_cpu)
+        reduced = (f"This is a reduced set, {' '.join(args.only)} (CELL:CORNER:TEMP) with {' and '.join(edges)} "
+                   f"edges, which is {len(chosen)} of the full study's {len(full)} decks. The full study was not "
+                   "run.")
+        guess = (f"From the mean CPU time a deck here of each cell, the full study of {len(full)} decks and the "
+                 f"comparison would take {text}. The estimate holds only as far as the points run here stand for "
+                 "the others.")
+        if "sharp" not in edges:
+            guess += (" With `--edges sharp,max_transition` the study holds twice the decks, and no sharp deck "
+                      "was timed here.")
     given = sys.argv[1:] if argv is None else argv
     meta = {"command": " ".join(["python -m alduo.spread.study"] + [shlex.quote(a) for a in given]),
             "commit": commit_of(Path.cwd()), "corners": {c: corners[c] for c in names if c in {r.corner for r in chosen}},
             "params": params, "points": sorted({(r.corner, r.temp) for r in chosen},
                                                key=lambda p: (CORNERS.index(p[0]), p[1])),
-            "seeds": SEEDS, "cells": cells_meta, "reduced": reduced, "comparison": comparison,
+            "seeds": SEEDS, "edges": edges, "cells": cells_meta, "reduced": reduced, "comparison": comparison,
             "tt": corners["tt"], "wall_s": wall, "span_s": span, "cpu_s": cpu, "compare_cpu_s": compare_cpu,
             "reused": sum(r.reused for r in records), "runs": len(chosen), "workers": args.workers,
             "per_cell": {cell: [r.cpu_s for r in records if r.run.cell == cell and not r.failed]
