@@ -83,7 +83,7 @@ spread-cross: liberty
 	$(STAGE) spread-cross $(PYTHON) -m alduo.spread.cross fa_dd_1 --corner ss
 
 # Every single-pair event of the central cells with mismatch at every corner and temperature, at max_transition
-# edges; about nine CPU hours. It writes doc/spread.md and build/spread/, and is not part of make test.
+# edges; about ten CPU hours. It writes doc/spread.md and build/spread/, and is not part of make test.
 # A reduced set: make spread SPREAD_ARGS="--only 'cplxor2_dd_1:*:*' --workers 3"
 spread: liberty
 	$(STAGE) spread $(PYTHON) -m alduo.spread.study $(SPREAD_ARGS)
