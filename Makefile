@@ -12,7 +12,7 @@ BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/b
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
 .PHONY: lib test unit cells prims extract liberty lib-check spread-events install block signoff signoff-gdstk \
-	signoff-prims clean spread-decks spread-cross datasheets
+	signoff-prims clean spread-decks spread-cross spread datasheets
 
 lib: cells extract liberty
 
@@ -81,6 +81,12 @@ spread-decks: liberty
 # The array, a one-instance walk and one slot alone, without mismatch: about two and a half CPU minutes
 spread-cross: liberty
 	$(STAGE) spread-cross $(PYTHON) -m alduo.spread.cross fa_dd_1 --corner ss
+
+# Every single-pair event of the central cells with mismatch at every corner and temperature, at max_transition
+# edges; about ten CPU hours. It writes doc/spread.md and build/spread/, and is not part of make test.
+# A reduced set: make spread SPREAD_ARGS="--only 'cplxor2_dd_1:*:*' --workers 3"
+spread: liberty
+	$(STAGE) spread $(PYTHON) -m alduo.spread.study $(SPREAD_ARGS)
 
 # Sheets of the central cells from the committed Liberty and a signoff run's spread figures
 DATASHEET_RUN ?= build/signoff/alduo-pdkmaster
