@@ -12,7 +12,7 @@ BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/b
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
 .PHONY: lib test unit cells prims extract liberty lib-check spread-events install block signoff signoff-gdstk \
-	signoff-prims clean spread-decks spread-cross spread
+	signoff-prims clean spread-decks spread-cross spread size
 
 lib: cells extract liberty
 
@@ -86,6 +86,12 @@ spread-cross: liberty
 # It writes doc/spread.md and build/spread/, and is not part of make test.
 spread: liberty
 	$(STAGE) spread $(PYTHON) -m alduo.spread.study
+
+# The sizing study of the three CPL cells at tt and ss; it writes sizing/restore.toml and build/sizing/
+size: liberty
+	$(STAGE) size-cplxor2_dd_1 $(ALDUO) size cplxor2_dd_1 --write
+	$(STAGE) size-fa_dd_1 $(ALDUO) size fa_dd_1 --write
+	$(STAGE) size-fa_sd_1 $(ALDUO) size fa_sd_1 --write
 
 signoff-gdstk: cells
 	$(STAGE) signoff-gdstk $(SIGNOFF) $(GDSTK) --only drc,abutment,lvs,lef

@@ -1,4 +1,4 @@
-"""Command line: alduo cell, alduo cells, alduo lib."""
+"""Command line: alduo cell, alduo cells, alduo lib, alduo size."""
 
 import argparse
 import sys
@@ -31,9 +31,15 @@ def main(argv=None):
     lib.add_argument("--jobs", type=int, default=None, help="worker count (default: one a usable core)")
     lib.add_argument("--check", action="store_true", help="check the built Liberty and Verilog, simulating nothing")
     lib.add_argument("--pending", default="signoff/pending", help="rows lib-check:PLACE list known misses")
-    args = parser.parse_args(argv)
+    from .size import search
+    size = sub.add_parser("size", help="size the restoring pfets of a CPL cell under mismatch")
+    search.add_arguments(size)
+    given = sys.argv[1:] if argv is None else list(argv)
+    args = parser.parse_args(given)
     if args.command == "lib":
         return _lib(args)
+    if args.command == "size":
+        return search.run(args, given[given.index("size") + 1:])
     try:
         if args.command == "cell":
             for path in write_cell(args.name, args.drive, args.out):
