@@ -363,7 +363,8 @@ class Runner:
                 raise SizeError(f"the Liberty in {args.lib} gives no capacitance for {name} pin {rail}")
             self.pin_caps[rail] = pins[rail].capacitance_ff
         self.init = study.spice_init(args.config)
-        self.cpu_s = 0.0
+        self.cpu_s = 0.0                # every deck's own CPU time, reused ones too
+        self.cpu_reused_s = 0.0
         self.decks = 0
         self.reused = 0
 
@@ -425,6 +426,7 @@ class Runner:
             self.decks += 1
             self.reused += item.reused
             self.cpu_s += item.cpu_s
+            self.cpu_reused_s += item.cpu_s if item.reused else 0.0
         return found
 
 
@@ -540,7 +542,8 @@ class Study:
         cpu = self.runner.cpu_s - before_cpu
         reused = self.runner.reused - before_reused
         self.report.cpu_s[label] = self.report.cpu_s.get(label, 0.0) + cpu
-        return found, f"{self.runner.decks - before_decks} decks, {cpu:.0f} CPU s" + (f", {reused} reused" if reused else "")
+        shown = f"{self.runner.decks - before_decks} decks, {cpu:.0f} CPU s"
+        return found, shown + (f" of which {reused} decks reused from earlier runs" if reused else "")
 
     # REPRODUCTION
     def reproduce(self):
@@ -618,7 +621,15 @@ class Study:
                 self.say(f"no width passes with {transition:g} ns inputs: {error}")
                 self.report.searches.append(f"{transition:g} ns: no width from {base:g} um to {WIDEST_UM:g} um passes")
                 return None
-            self.nominal(width, transition)
+            single, _ = self.nominal(width, transition)
+            if self.args.screen and single.bad:
+                self.say(f"margin W {width:g} um, {transition:g} ns inputs: the instance without mismatch misses at ss "
+                         f"(skew {_ps(single.skew_max_ps)} ps, restore {_ns(single.restore_max_ns)} ns), so the step "
+                         "fails without mismatch decks (--screen)")
+                self.report.steps.append({"width": width, "transition_ns": transition, "good": {},
+                                          "passes": False, "screened": True})
+                count += 1
+                continue
             # ss first, since it misses more often, so that a missing step costs one corner
             points = sorted(self.locked, key=lambda p: p.corner.name != BASE_CORNER)
             found = self.judge_points(width, transition, points)
@@ -847,6 +858,8 @@ def add_arguments(parser):
     parser.add_argument("--corners", default="tt,ss", help="tt,ss (the locked rows) or all (make spread's 15 points)")
     parser.add_argument("--jobs", type=int, default=2, help=f"ngspice runs at once, 1 to {MAX_JOBS}")
     parser.add_argument("--write", action="store_true", help="write the family into the sizing table")
+    parser.add_argument("--screen", action="store_true",
+                        help="fail a margin step without mismatch decks where the instance without mismatch misses at ss")
     parser.add_argument("--table", default="sizing/restore.toml")
     parser.add_argument("--limits", default="signoff/alduo.limits.toml")
     parser.add_argument("--config", default="signoff/alduo.toml", help="signoff configuration, for [spice] init")
