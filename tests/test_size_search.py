@@ -53,6 +53,8 @@ def check_base(module):
     assert module.least_passing({0.42: False, 2.1: False}) is None
     with pytest.raises(module.SizeError, match="not monotonic"):
         module.least_passing({0.6: True, 0.5: True, 0.55: False})
+    for results in ({0.5: False, 0.6: True, 2.1: False}, {2.1: False, 0.6: True, 0.5: False}):
+        assert module.least_passing(results) == 0.6
     with pytest.raises(module.SizeError):
         module.least_passing({})
 
@@ -60,8 +62,14 @@ def check_base(module):
         found, tried = module.bisect(lambda w, t=threshold: w >= t - 1e-9)
         assert found == threshold
         assert len(tried) <= 10
+    # Restore worsens again at the widest end: a scan finds the window
+    for window in ((0.77, 1.5), (1.93, 2.05), (1.0, 1.05), (0.43, 0.52)):
+        found, tried = module.bisect(lambda w, a=window[0], b=window[1]: a - 1e-9 <= w <= b + 1e-9)
+        assert found == window[0]
+    found, tried = module.bisect(lambda w: 1.03 <= w <= 1.08)
+    assert found is None                                # narrower than the scan, and missed
     found, tried = module.bisect(lambda w: False)
-    assert found is None and sorted(tried) == [0.42, 2.1]
+    assert found is None and len(tried) == 18 and min(tried) == 0.42 and max(tried) == 2.1
 
 
 def check_judgement(module):
@@ -118,7 +126,7 @@ def test_search(check):
 
 
 # PLANTED BUGS
-PLANTED = {"past_the_bound.patch": check_steps, "first_passing.patch": check_base,
+PLANTED = {"past_the_bound.patch": check_steps, "first_passing.patch": check_base, "no_scan.patch": check_base,
            "missing_point.patch": check_judgement, "count_unchecked_search.patch": check_judgement,
            "above_a_miss.patch": check_limits, "lightest_load.patch": check_limits}
 
@@ -210,8 +218,8 @@ def test_nominal_header():
 
 def test_table_round_trip():
     table = tomllib.loads((ROOT / "sizing" / "restore.toml").read_text())
-    report = search.Report("alduo__cplxor2_dd_1", "cplxor2_dd", "tt and ss", base=0.42, chosen=0.945,
-                           transition=0.5, max_transition={"tt": {"A": 0.75, "A_N": 0.75}, "ss": {"A": 0.5, "A_N": 0.5}},
+    report = search.Report("alduo__cplxor2_dd_1", "cplxor2_dd", "tt and ss", base=0.42, base_transition=0.5,
+                           chosen=0.945, transition=0.5, max_transition={"tt": {"A": 0.75, "A_N": 0.75}, "ss": {"A": 0.5, "A_N": 0.5}},
                            min_capacitance={"tt": 1.781, "ss": 1.742}, max_capacitance={"X": 20.0, "X_N": 15.0},
                            notes=["a note"])
     design = search.design_of(table, "cplxor2_dd")

@@ -33,6 +33,7 @@ BASE_CORNER = "ss"
 
 LEAST_UM = 0.42
 BASE_GRID_UM = 0.01
+COARSE_UM = 0.1                     # scan of the base search where the widest pull-up fails
 STEP_UM = 0.105
 WIDEST_UM = 2.1
 BASE_TRANSITION_NS = 0.5
@@ -235,25 +236,28 @@ def verdicts(found, points, pick=lambda o: o.bad):
 def least_passing(results):
     """The least passing width of {width: passes}, in any order; None when none passes.
 
-    A passing width below a failing one means that the test is not monotonic, and is refused."""
+    Restore may worsen again at the widest end, since a strong pull-up fights the pass network, so
+    failing widths above every passing one are accepted; a failing width between passing ones is refused."""
     ordered = sorted(results.items())
     if not ordered:
         raise SizeError("no width was judged")
-    first = next((k for k, (_, good) in enumerate(ordered) if good), None)
-    if first is None:
+    passing = [w for w, good in ordered if good]
+    if not passing:
         return None
-    failing = [w for w, good in ordered[first:] if not good]
-    if failing:
-        raise SizeError(f"{ordered[first][0]:g} um restores but {failing[0]:g} um does not: the restore test is "
-                        "not monotonic in width")
-    return ordered[first][0]
+    between = [w for w, good in ordered if not good and passing[0] < w < passing[-1]]
+    if between:
+        raise SizeError(f"{passing[0]:g} and {passing[-1]:g} um restore but {between[0]:g} um does not: the "
+                        "restore test is not monotonic in width")
+    return passing[0]
 
 
-def bisect(judge, least=LEAST_UM, widest=WIDEST_UM, step=BASE_GRID_UM):
-    """The least width on the grid that `judge` passes, between least and widest; None when widest fails.
+def bisect(judge, least=LEAST_UM, widest=WIDEST_UM, step=BASE_GRID_UM, scan=COARSE_UM):
+    """The least width on the grid that `judge` passes, between least and widest; None when none passes.
 
-    Returns it with {width: passes} of every width judged."""
+    Where the widest fails too, a scan in `scan` steps from the least finds a passing width to bisect to.
+    Returns the width with {width: passes} of every width judged."""
     low, high = round(least / step), round(widest / step)
+    stride = round(scan / step)
     tried = {}
 
     def test(index):
@@ -263,7 +267,13 @@ def bisect(judge, least=LEAST_UM, widest=WIDEST_UM, step=BASE_GRID_UM):
 
     if not test(low):
         if not test(high):
-            return None, tried
+            for index in range(low + stride, high, stride):
+                if test(index):
+                    high = index
+                    break
+                low = index
+            else:
+                return None, tried
         while high - low > 1:
             middle = (low + high) // 2
             if test(middle):
@@ -491,8 +501,9 @@ class Report:
     corners: str
     reproduction: dict = field(default_factory=dict)
     base: float = None
-    base_tried: dict = field(default_factory=dict)
-    nominal: dict = field(default_factory=dict)         # width -> (skew ps, restore ns) at ss, no mismatch
+    base_transition: float = None
+    base_tried: dict = field(default_factory=dict)      # transition -> width -> restores
+    nominal: dict = field(default_factory=dict)         # transition -> width -> figures at ss, no mismatch
     steps: list = field(default_factory=list)
     searches: list = field(default_factory=list)        # one line per input transition searched
     chosen: float = None
@@ -574,28 +585,38 @@ class Study:
     # BASE POINT
     def nominal(self, width, transition):
         (found,), cost = self.timed("nominal", [self.trial(width, transition, self.ss)])
-        self.report.nominal[f"{width:g}"] = {"skew_ps": found.skew_max_ps, "restore_ns": found.restore_max_ns,
-                                             "restores": not found.bad_swing, "transition_ns": transition}
+        self.report.nominal.setdefault(f"{transition:g}", {})[f"{width:g}"] = {
+            "skew_ps": found.skew_max_ps, "restore_ns": found.restore_max_ns, "restores": not found.bad_swing,
+            "good": not found.bad}
         return found, cost
 
     def base(self):
-        def judge(width):
-            found, cost = self.nominal(width, BASE_TRANSITION_NS)
-            self.say(f"base search W {width:g} um: skew {_ps(found.skew_max_ps)} ps, restore "
-                     f"{_ns(found.restore_max_ns)} ns, {'restores' if not found.bad_swing else 'does not restore'}; "
-                     f"{cost}")
-            return not found.bad_swing
+        """The base point at 0.5 ns inputs, or at the first lowered transition at which some width restores."""
+        for transition in (BASE_TRANSITION_NS,) + LOWERED_NS:
+            def judge(width):
+                found, cost = self.nominal(width, transition)
+                self.say(f"base search W {width:g} um, {transition:g} ns inputs: skew {_ps(found.skew_max_ps)} ps, "
+                         f"restore {_ns(found.restore_max_ns)} ns, "
+                         f"{'restores' if not found.bad_swing else 'does not restore'}; {cost}")
+                return not found.bad_swing
 
-        base, tried = bisect(judge)
-        self.report.base_tried = {f"{w:g}": ok for w, ok in sorted(tried.items())}
+            base, tried = bisect(judge)
+            self.report.base_tried[f"{transition:g}"] = {f"{w:g}": ok for w, ok in sorted(tried.items())}
+            if base is not None:
+                break
+            line = (f"no width from {LEAST_UM:g} to {WIDEST_UM:g} um restores full swing at ss without mismatch "
+                    f"with {transition:g} ns inputs")
+            self.say(line)
+            self.report.notes.append(line + ".")
         if base is None:
-            raise SizeError(f"no width up to {WIDEST_UM:g} um restores full swing at ss without mismatch")
-        self.report.base = base
-        figures = self.report.nominal[f"{base:g}"]
+            raise SizeError(f"no width restores full swing at ss without mismatch, even with {LOWERED_NS[-1]:g} ns "
+                            "inputs")
+        self.report.base, self.report.base_transition = base, transition
+        figures = self.report.nominal[f"{transition:g}"][f"{base:g}"]
         self.say(f"base point {base:g} um: skew {_ps(figures['skew_ps'])} ps, restore {_ns(figures['restore_ns'])} ns "
-                 f"at ss without mismatch, {BASE_TRANSITION_NS:g} ns inputs, {self.light[BASE_CORNER]:.4g} and "
+                 f"at ss without mismatch, {transition:g} ns inputs, {self.light[BASE_CORNER]:.4g} and "
                  f"{HEAVY_FF:g} fF")
-        return base
+        return base, transition
 
     # MARGIN
     def judge_points(self, width, transition, points):
@@ -703,9 +724,9 @@ class Study:
     def run(self):
         self.reproduce()
         self.nominal(LEAST_UM, BASE_TRANSITION_NS)
-        base = self.base()
+        base, start = self.base()
         chosen = None
-        for transition in (BASE_TRANSITION_NS,) + LOWERED_NS:
+        for transition in [t for t in (BASE_TRANSITION_NS,) + LOWERED_NS if t <= start]:
             chosen = self.margin(base, transition)
             if chosen is not None:
                 break
@@ -715,6 +736,8 @@ class Study:
             self.report.notes.append("No width up to 2.1 um passes even with 0.2 ns inputs.")
             return self.report
         self.report.chosen, self.report.transition = chosen, transition
+        if transition != BASE_TRANSITION_NS:
+            self.nominal(chosen, BASE_TRANSITION_NS)
         self.say(f"chosen W {chosen:g} um with {transition:g} ns inputs: margin {chosen - base:.3f} um over the base "
                  f"point; ok_share " + ", ".join(f"{k} {v:.2f}" for k, v in self.report.ok_share.items())
                  + f"; judged at {self.report.corners}")
@@ -749,7 +772,8 @@ def family_entry(report, design, events, command, commit):
              "stage": {"wn": design.stage[0], "wp": design.stage[1]}}
     if design.inputs is not None:
         entry["inputs"] = {"wn": design.inputs[0], "wp": design.inputs[1]}
-    entry.update({"base_w": report.base, "margin_w": round(report.chosen - report.base, 6),
+    entry.update({"base_w": report.base, "base_transition_ns": report.base_transition,
+                  "margin_w": round(report.chosen - report.base, 6),
                   "transition_ns": report.transition, "corners": report.corners,
                   "source": f"{command} at commit {commit}"})
     if report.notes:
@@ -812,13 +836,13 @@ def plot(report, path, bound_ps, window_ns):
         import matplotlib.pyplot as plt
     except ImportError as error:
         raise SizeError(f"matplotlib is needed for the plot: {error}") from None
-    rows = sorted((float(w), v) for w, v in report.nominal.items())
-    widths = [w for w, _ in rows]
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
     for axis, key, limit, label in ((upper, "skew_ps", bound_ps, "largest skew (ps)"),
                                     (lower, "restore_ns", window_ns, "latest restore (ns)")):
-        values = [v[key] if v[key] is not None and v[key] != math.inf else float("nan") for _, v in rows]
-        axis.plot(widths, values, "o-")
+        for transition, found in sorted(report.nominal.items(), key=lambda item: -float(item[0])):
+            rows = sorted((float(w), v[key]) for w, v in found.items())
+            values = [v if v is not None and v != math.inf else float("nan") for _, v in rows]
+            axis.plot([w for w, _ in rows], values, "o-", markersize=3, label=f"{transition} ns inputs")
         axis.axhline(limit, color="grey", linestyle=":")
         axis.set_ylabel(label)
         for mark, style, name in ((report.base, "--", "base point"), (report.chosen, "-", "chosen")):
@@ -878,10 +902,14 @@ def run(args, argv, out=sys.stdout):
         table = read_table(args.table)
         design = design_of(table, CELLS[name])
         trial = Study(name, design, args, out)
-        report = trial.run()
     except (SizeError, BenchError, decks.DeckError, study.StudyError) as error:
         print(f"alduo size: {error}", file=sys.stderr)
         return 1
+    failure = None
+    try:
+        report = trial.run()
+    except (SizeError, BenchError, decks.DeckError, study.StudyError) as error:
+        report, failure = trial.report, str(error)
 
     work = Path(args.work)
     command = " ".join(["alduo size"] + [shlex.quote(a) for a in argv])
@@ -889,7 +917,8 @@ def run(args, argv, out=sys.stdout):
     report.cpu_s["total"] = sum(v for k, v in report.cpu_s.items())
     wall = time.monotonic() - started
     record = asdict(report)
-    record.update({"command": command, "commit": commit, "wall_s": wall})
+    record.update({"command": command, "commit": commit, "wall_s": wall, "failure": failure,
+                   "cpu_reused_s": trial.runner.cpu_reused_s})
     (work / f"{decks.short_name(name)}.json").write_text(json.dumps(record, indent=1))
     try:
         shown = plot(report, work / f"{decks.short_name(name)}.png", trial.params["skew_bound_ps"],
@@ -897,8 +926,12 @@ def run(args, argv, out=sys.stdout):
     except SizeError as error:
         print(f"alduo size: {error}", file=sys.stderr)
         return 1
-    print(f"{decks.short_name(name)}: {report.cpu_s['total'] / 60:.1f} CPU min, {wall / 60:.1f} min wall; "
+    print(f"{decks.short_name(name)}: {report.cpu_s['total'] / 60:.1f} CPU min ({trial.runner.cpu_reused_s / 60:.1f} "
+          f"of them in reused runs), {wall / 60:.1f} min wall; "
           f"wrote {work / (decks.short_name(name) + '.json')} and {shown}", file=out)
+    if failure:
+        print(f"alduo size: {failure}", file=sys.stderr)
+        return 1
     if report.chosen is None:
         print(f"alduo size: {name}: no width passes, so there is no table to write", file=sys.stderr)
         return 1
