@@ -776,8 +776,9 @@ def family_entry(report, design, events, command, commit):
                   "margin_w": round(report.chosen - report.base, 6),
                   "transition_ns": report.transition, "corners": report.corners,
                   "source": f"{command} at commit {commit}"})
-    if report.notes:
-        entry["notes"] = list(report.notes)
+    entry["notes"] = list(report.notes) + [
+        f"max_capacitance was found at ss with the ss max_transition inputs and is given for every corner; "
+        f"min_capacitance is each corner's least dual-rail input capacitance in the Liberty."]
     limits = {}
     for corner, rails in report.max_transition.items():
         table = {"max_transition_ns": dict(rails)}
