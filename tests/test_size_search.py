@@ -256,8 +256,10 @@ def test_command_refuses_bad_requests(tmp_path, capsys):
     work = ["--work", str(tmp_path)]
     for argv, match in ((["size", "nokit_1"], "no sizing study for nokit_1"),
                         (["size", "buf_8"], "no sizing study for buf_8"),
-                        (["size", "cplxor2_dd_1", "--jobs", "4"], "1 to 3"),
-                        (["size", "cplxor2_dd_1", "--jobs", "0"], "1 to 3"),
+                        (["size", "cplxor2_dd_1", "--jobs", "7"], "1 to 6"),
+                        (["size", "cplxor2_dd_1", "--jobs", "0"], "1 to 6"),
+                        (["size", "cplxor2_dd_1", "--transition", "0.25"], "not one of"),
+                        (["size", "cplxor2_dd_1", "--transition", "0.75"], "not one of"),
                         (["size", "cplxor2_dd_1", "--corners", "tt"], "neither"),
                         (["size", "cplxor2_dd_1", "--table", str(tmp_path / "none.toml")], "cannot be read"),
                         (["size", "cplxor2_dd_1", "--extracted", str(tmp_path)], "no extracted netlist"),

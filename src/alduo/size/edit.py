@@ -197,6 +197,15 @@ def resized(line, size):
     return " ".join(tokens)
 
 
+def _fingers(size, lines):
+    """Each line's size for a device drawn as `lines` fingers: the width is shared equally over as many of
+    them as keep a finger at the kit's least width, and a finger left over is dropped (None). Only the
+    device's whole width is held to the grid."""
+    kept = max(1, min(len(lines), int(size.w * 1000 // tech.MIN_W)))
+    share = Size(size.w / kept, size.l, size.model) if kept > 1 else size
+    return {line.index: (line, share if k < kept else None) for k, line in enumerate(lines)}
+
+
 @dataclass
 class Edited:
     text: str
@@ -217,7 +226,7 @@ def edit(text, circuit, restore=None, nfet=None, pfet=None, name=None):
         if not devices:
             raise NetlistError(f"{circuit.name} has no restoring pfets")
         for lines in locate(netlist, circuit, devices).values():
-            plan.update({line.index: (line, restore) for line in lines})
+            plan.update(_fingers(restore, lines))
     if nfet is not None or pfet is not None:
         sizes = {"n": nfet, "p": pfet}
         for kind, size in sizes.items():
@@ -229,7 +238,7 @@ def edit(text, circuit, restore=None, nfet=None, pfet=None, name=None):
         for dev_name, lines in locate(netlist, circuit, devices).items():
             size = sizes[tech.MODELS[circuit.device(dev_name).model]["kind"]]
             if size is not None:
-                plan.update({line.index: (line, size) for line in lines})
+                plan.update(_fingers(size, lines))
 
     out, changed = [], {}
     for index, raw in enumerate(text.splitlines(keepends=True)):
@@ -237,7 +246,7 @@ def edit(text, circuit, restore=None, nfet=None, pfet=None, name=None):
         ending = raw[len(body):]
         if index in plan:
             line, size = plan[index]
-            new = resized(line, size)
+            new = f"* {body} (finger dropped)" if size is None else resized(line, size)
             changed[line.name] = (body, new)
             body = new
         elif name is not None and body.split()[:1] and body.split()[0].lower() in (".subckt", ".ends"):

@@ -37,7 +37,7 @@ COARSE_UM = 0.1                     # scan of the base search where the widest p
 STEP_UM = 0.105
 WIDEST_UM = 2.1
 BASE_TRANSITION_NS = 0.5
-LOWERED_NS = (0.4, 0.3, 0.2)
+LOWERED_NS = (0.4, 0.3, 0.2, 0.15, 0.1)
 LADDER_NS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5)
 REFERENCE_NS = 0.5
 HEAVY_FF = 20.0
@@ -46,7 +46,7 @@ SEEDS = (1, 2)
 INSTANCES = 50
 SAMPLES = 100
 NEEDED = 99
-MAX_JOBS = 3
+MAX_JOBS = 6
 
 KNOWN_MISSES = {
     "alduo__cplxor2_dd_1": "a listed strict xfail in tests/test_size_study.py (108.2 ps against 123 ps in "
@@ -504,6 +504,7 @@ class Report:
     base_transition: float = None
     base_tried: dict = field(default_factory=dict)      # transition -> width -> restores
     nominal: dict = field(default_factory=dict)         # transition -> width -> figures at ss, no mismatch
+    nominal_at: dict = field(default_factory=dict)      # corner -> transition -> width -> figures, other corners
     steps: list = field(default_factory=list)
     searches: list = field(default_factory=list)        # one line per input transition searched
     chosen: float = None
@@ -583,9 +584,11 @@ class Study:
                                      "the search went on.")
 
     # BASE POINT
-    def nominal(self, width, transition):
-        (found,), cost = self.timed("nominal", [self.trial(width, transition, self.ss)])
-        self.report.nominal.setdefault(f"{transition:g}", {})[f"{width:g}"] = {
+    def nominal(self, width, transition, point=None):
+        point = point or self.ss
+        (found,), cost = self.timed("nominal", [self.trial(width, transition, point)])
+        table = self.report.nominal if point is self.ss else self.report.nominal_at.setdefault(point.corner.name, {})
+        table.setdefault(f"{transition:g}", {})[f"{width:g}"] = {
             "skew_ps": found.skew_max_ps, "restore_ns": found.restore_max_ns, "restores": not found.bad_swing,
             "good": not found.bad}
         return found, cost
@@ -643,10 +646,18 @@ class Study:
                 self.report.searches.append(f"{transition:g} ns: no width from {base:g} um to {WIDEST_UM:g} um passes")
                 return None
             single, _ = self.nominal(width, transition)
-            if self.args.screen and single.bad:
-                self.say(f"margin W {width:g} um, {transition:g} ns inputs: the instance without mismatch misses at ss "
-                         f"(skew {_ps(single.skew_max_ps)} ps, restore {_ns(single.restore_max_ns)} ns), so the step "
-                         "fails without mismatch decks (--screen)")
+            missed = self.ss if single.bad else None
+            if self.args.screen and missed is None:
+                for point in self.locked:
+                    if point is not self.ss:
+                        single, _ = self.nominal(width, transition, point)
+                        if single.bad:
+                            missed = point
+                            break
+            if self.args.screen and missed is not None:
+                self.say(f"margin W {width:g} um, {transition:g} ns inputs: the instance without mismatch misses at "
+                         f"{missed.label} (skew {_ps(single.skew_max_ps)} ps, restore {_ns(single.restore_max_ns)} ns), "
+                         "so the step fails without mismatch decks (--screen)")
                 self.report.steps.append({"width": width, "transition_ns": transition, "good": {},
                                           "passes": False, "screened": True})
                 count += 1
@@ -722,11 +733,26 @@ class Study:
         return limits
 
     def run(self):
-        self.reproduce()
+        if self.args.skip_reproduction:
+            line = ("the reproduction of the least-size skews was not run on this drawing; it applies to the cells "
+                    "drawn with the earlier output stages and pass widths (doc/sizing-choices.md)")
+            self.say(line)
+            self.report.notes.append(line + ".")
+        else:
+            self.reproduce()
         self.nominal(LEAST_UM, BASE_TRANSITION_NS)
         base, start = self.base()
         chosen = None
-        for transition in [t for t in (BASE_TRANSITION_NS,) + LOWERED_NS if t <= start]:
+        ladder = [t for t in (BASE_TRANSITION_NS,) + LOWERED_NS if t <= start]
+        if self.args.transition is not None:
+            skipped = [t for t in ladder if t > self.args.transition]
+            ladder = [t for t in ladder if t <= self.args.transition]
+            if skipped:
+                line = (f"the width search starts at {self.args.transition:g} ns inputs (--transition); "
+                        f"{', '.join(f'{t:g}' for t in skipped)} ns were not searched")
+                self.say(line)
+                self.report.notes.append(line + ".")
+        for transition in ladder:
             chosen = self.margin(base, transition)
             if chosen is not None:
                 break
@@ -885,6 +911,10 @@ def add_arguments(parser):
     parser.add_argument("--write", action="store_true", help="write the family into the sizing table")
     parser.add_argument("--screen", action="store_true",
                         help="fail a margin step without mismatch decks where the instance without mismatch misses at ss")
+    parser.add_argument("--transition", type=float, default=None,
+                        help="start the width search at this input transition (ns), one of the lowered ones")
+    parser.add_argument("--skip-reproduction", action="store_true",
+                        help="leave out the least-size reproduction, which holds only for the earlier drawing")
     parser.add_argument("--table", default="sizing/restore.toml")
     parser.add_argument("--limits", default="signoff/alduo.limits.toml")
     parser.add_argument("--config", default="signoff/alduo.toml", help="signoff configuration, for [spice] init")
@@ -899,6 +929,9 @@ def run(args, argv, out=sys.stdout):
     try:
         if not 1 <= args.jobs <= MAX_JOBS:
             raise SizeError(f"--jobs {args.jobs}: the machine allows 1 to {MAX_JOBS} ngspice runs at once")
+        if args.transition is not None and args.transition not in (BASE_TRANSITION_NS,) + LOWERED_NS:
+            raise SizeError(f"--transition {args.transition:g} is not one of "
+                            f"{', '.join(f'{t:g}' for t in (BASE_TRANSITION_NS,) + LOWERED_NS)} ns")
         name = full_name(args.cell)
         table = read_table(args.table)
         design = design_of(table, CELLS[name])
