@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from alduo.circuit import Circuit
 from alduo.size import edit
 from alduo.spread.events import circuit_of
 from conftest import ROOT, need
@@ -16,6 +17,10 @@ XOR = (CASES / "cplxor2.spice").read_text()
 CELLS = ("alduo__cplxor2_dd_1", "alduo__fa_dd_1", "alduo__fa_sd_1")
 PULL_UPS = {"X2", "X6"}                  # lines of the case's restoring pfets
 OUTPUTS = {"X0", "X4", "X8", "X9"}       # lines of its output inverters
+ADDER = (CASES / "fa_sd.spice").read_text()
+INVERTERS = {f"X{k}" for k in range(0, 6)}                                      # fa_sd case lines
+PASSES = {f"X{k}" for k in (*range(6, 10), *range(12, 16), *range(18, 22))}
+ADDER_OUTPUTS = {f"X{k}" for k in range(24, 32)}
 
 
 def load(path, name):
@@ -28,6 +33,10 @@ def load(path, name):
 
 def xor():
     return circuit_of("alduo__cplxor2_dd_1")[1]
+
+
+def adder():
+    return circuit_of("alduo__fa_sd_1")[1]
 
 
 def params(line):
@@ -159,6 +168,85 @@ def check_devices_of_the_circuits(module):
         assert {d.name for d in module.output_stage(circuit)} == outputs, name
 
 
+def check_resizes_the_pass_nfets(module):
+    result = module.edit(ADDER, adder(), pass_nfet=module.Size(0.65))
+    assert set(result.changed) == PASSES
+    assert kept_apart_from(ADDER, result.text, PASSES)
+    for _, new in result.changed.values():
+        assert new.split()[5] == "sky130_fd_pr__nfet_01v8" and params(new)["w"] == "0.65"
+    # 0.1176 um2 at 0.42 um is 0.28 um long; 0.0651 um2 is 0.155 um long
+    drawn = params(result.changed["X6"][1])
+    assert (drawn["ad"], drawn["pd"], drawn["as"], drawn["ps"]) == ("0.10075", "0.96", "0.182", "1.86")
+    pairs = module.edit(XOR, xor(), pass_nfet=module.Size(0.42))
+    assert set(pairs.changed) == {"X1", "X3", "X5", "X7"}
+
+
+def check_resizes_the_input_inverters(module):
+    result = module.edit(ADDER, adder(), input_nfet=module.Size(1.5), input_pfet=module.Size(2.1))
+    assert set(result.changed) == INVERTERS
+    assert kept_apart_from(ADDER, result.text, INVERTERS)
+    widths = {name: params(new)["w"] for name, (_, new) in result.changed.items()}
+    assert widths == {"X0": "1.5", "X1": "2.1", "X2": "1.5", "X3": "2.1", "X4": "1.5", "X5": "2.1"}
+    only_p = module.edit(ADDER, adder(), input_pfet=module.Size(1.26))
+    assert set(only_p.changed) == {"X1", "X3", "X5"}
+    every = module.edit(ADDER, adder(), restore=module.Size(1.68), nfet=module.Size(1.5), pfet=module.Size(2.1),
+                        pass_nfet=module.Size(0.65), input_nfet=module.Size(1.0), input_pfet=module.Size(1.26))
+    assert set(every.changed) == INVERTERS | PASSES | ADDER_OUTPUTS | {"X10", "X11", "X16", "X17", "X22", "X23"}
+    assert {params(new)["w"] for name, (_, new) in every.changed.items() if name in PASSES} == {"0.65"}
+    assert {params(new)["w"] for name, (_, new) in every.changed.items() if name in INVERTERS} == {"1", "1.26"}
+
+
+def check_refuses_a_missing_pass_nfet_or_inverter(module):
+    def without(text, line):
+        return "\n".join(row for row in text.splitlines() if not row.startswith(line + " ")) + "\n"
+
+    with pytest.raises(module.NetlistError, match="MH3"):
+        module.edit(without(ADDER, "X8"), adder(), pass_nfet=module.Size(0.65))
+    doubled = ADDER.replace("Cw0 ", "X32 CI h_n sx VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nCw0 ")
+    with pytest.raises(module.NetlistError, match="matches 2 devices"):
+        module.edit(doubled, adder(), pass_nfet=module.Size(0.65))
+    # A pass gate on the wrong rail of H
+    with pytest.raises(module.NetlistError, match="MK1"):
+        module.edit(ADDER.replace("X18 kx h CI", "X18 kx h_n CI"), adder(), pass_nfet=module.Size(0.65))
+    with pytest.raises(module.NetlistError, match="MPIB"):
+        module.edit(without(ADDER, "X3"), adder(), input_pfet=module.Size(2.1))
+    doubled = ADDER.replace("Cw0 ", "X32 VGND CI ci_n VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nCw0 ")
+    with pytest.raises(module.NetlistError, match="matches 2 devices"):
+        module.edit(doubled, adder(), input_nfet=module.Size(1.5))
+    # An input inverter whose drain is the wrong input's complement
+    with pytest.raises(module.NetlistError, match="MNIA"):
+        module.edit(ADDER.replace("X0 a_n A VGND", "X0 b_n A VGND"), adder(), input_nfet=module.Size(1.5))
+    with pytest.raises(module.NetlistError, match="has no input inverters"):
+        module.edit(XOR, xor(), input_nfet=module.Size(1.5))
+    for size in (module.Size(0.842), module.Size(0.65, model="pfet_01v8")):
+        with pytest.raises(module.NetlistError):
+            module.edit(ADDER, adder(), pass_nfet=size)
+
+
+def check_refuses_a_device_in_two_groups(module):
+    text = (CASES / "overlap.spice").read_text()
+    circuit = Circuit("alduo__overlap", ["A"], ["A_N"])
+    circuit.add("MN", "nfet_01v8", 0.65, 0.15, d="A_N", g="A", s="VGND")
+    circuit.add("MP", "pfet_01v8", 0.84, 0.15, d="A_N", g="A", s="VPWR")
+    assert set(module.edit(text, circuit, nfet=module.Size(1.0)).changed) == {"X0"}
+    assert set(module.edit(text, circuit, input_nfet=module.Size(1.5)).changed) == {"X0"}
+    with pytest.raises(module.NetlistError, match="already resized"):
+        module.edit(text, circuit, nfet=module.Size(1.0), input_nfet=module.Size(1.5))
+
+
+def check_pass_and_inverters_of_the_circuits(module):
+    core = {f"M{group}{k}" for group in "HSK" for k in range(1, 5)}
+    expected = {"alduo__cplxor2_dd_1": ({"MPASS1", "MPASS2", "MPASS3", "MPASS4"}, set()),
+                "alduo__fa_dd_1": (core, set()),
+                "alduo__fa_sd_1": (core, {"MNIA", "MPIA", "MNIB", "MPIB", "MNICI", "MPICI"})}
+    for name, (passes, inverters) in expected.items():
+        circuit = circuit_of(name)[1]
+        found = [d.name for d in module.pass_nfets(circuit)]
+        assert len(found) == len(passes) and set(found) == passes, name
+        found = [d.name for d in module.input_inverters(circuit)]
+        assert len(found) == len(inverters) and set(found) == inverters, name
+
+
 def check_rename(module):
     result = module.edit(XOR, xor(), restore=module.Size(0.63), name="alduo__cplxor2_dd_1__w630")
     lines = result.text.splitlines()
@@ -169,7 +257,9 @@ def check_rename(module):
 
 CHECKS = [check_resizes_the_pull_ups, check_resizes_the_output_stage, check_found_by_nets_not_order,
           check_refuses_a_missing_pull_up, check_garbled_netlists_fail, check_refuses_bad_sizes,
-          check_devices_of_the_circuits, check_rename]
+          check_devices_of_the_circuits, check_rename, check_resizes_the_pass_nfets, check_resizes_the_input_inverters,
+          check_refuses_a_missing_pass_nfet_or_inverter, check_refuses_a_device_in_two_groups,
+          check_pass_and_inverters_of_the_circuits]
 
 
 @pytest.mark.parametrize("check", CHECKS, ids=lambda c: c.__name__)
@@ -179,16 +269,25 @@ def test_editor(check):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_extracted_cells_have_every_device(name):
-    """Each cell's extracted netlist from 'make lib' holds every pull-up and output device exactly once."""
+    """Each cell's extracted netlist from 'make lib' holds every pull-up, output, pass and input-inverter
+    device exactly once."""
     path = ROOT / "build" / "extracted" / f"{name}.spice"
     if not path.is_file():
         pytest.fail(f"no {path}; run 'make lib' first")
     text = path.read_text()
     circuit = circuit_of(name)[1]
+    inverters = edit.input_inverters(circuit)
+    sizes = {"input_nfet": edit.Size(1.5), "input_pfet": edit.Size(2.1)} if inverters else {}
     result = edit.edit(text, circuit, restore=edit.Size(0.84, 0.15, "pfet_01v8_hvt"),
-                       nfet=edit.Size(1.0), pfet=edit.Size(0.55))
-    assert len(result.changed) == len(edit.restoring(circuit)) + len(edit.output_stage(circuit))
+                       nfet=edit.Size(1.0), pfet=edit.Size(0.55), pass_nfet=edit.Size(0.65), **sizes)
+    groups = (edit.restoring(circuit), edit.output_stage(circuit), edit.pass_nfets(circuit), inverters)
+    assert len(result.changed) == sum(len(group) for group in groups)
     assert kept_apart_from(text, result.text, set(result.changed))
+    passes = {"alduo__cplxor2_dd_1": 4, "alduo__fa_dd_1": 12, "alduo__fa_sd_1": 12}[name]
+    assert len(groups[2]) == passes and len(inverters) == (6 if name == "alduo__fa_sd_1" else 0)
+    widths = sorted(params(new)["w"] for old, new in result.changed.values() if old.split()[2] in ("A", "B", "CI"))
+    if inverters:
+        assert widths.count("1.5") == 3 and widths.count("2.1") == 3
 
 
 # PLANTED BUGS
@@ -196,12 +295,17 @@ def test_extracted_cells_have_every_device(name):
 PLANTED = {
     "pull_ups_by_order.patch": [check_found_by_nets_not_order, check_refuses_a_missing_pull_up],
     "gate_only.patch": [check_refuses_a_missing_pull_up],
-    "count_unchecked.patch": [check_refuses_a_missing_pull_up],
+    "count_unchecked.patch": [check_refuses_a_missing_pull_up, check_refuses_a_missing_pass_nfet_or_inverter],
     "unknown_lines_skipped.patch": [check_garbled_netlists_fail],
     "flavour_kept.patch": [check_resizes_the_pull_ups],
     "area_only.patch": [check_resizes_the_pull_ups],
     "inverter_pull_up.patch": [check_devices_of_the_circuits],
     "case_kept.patch": [check_resizes_the_pull_ups, check_resizes_the_output_stage],
+    "every_nfet_passes.patch": [check_resizes_the_pass_nfets, check_pass_and_inverters_of_the_circuits],
+    "pass_by_name.patch": [check_resizes_the_pass_nfets, check_pass_and_inverters_of_the_circuits],
+    "inverter_any_drain.patch": [check_pass_and_inverters_of_the_circuits, check_resizes_the_input_inverters],
+    "planned_twice.patch": [check_refuses_a_device_in_two_groups],
+    "pass_size_swapped.patch": [check_resizes_the_input_inverters],
 }
 
 

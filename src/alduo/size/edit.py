@@ -1,4 +1,5 @@
-"""Edited copies of an extracted cell: restoring pfets or output inverters resized, wiring kept."""
+"""Edited copies of an extracted cell: restoring pfets, output inverters, pass nfets or input inverters resized,
+wiring kept."""
 
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
@@ -136,6 +137,20 @@ def output_stage(circuit):
     return [d for d in circuit.devices if d.d in outputs or d.s in outputs]
 
 
+def input_inverters(circuit):
+    """The devices whose gate is an input and whose drain is that input's _N net (fa_sd_1's IA, IB, ICI)."""
+    inputs = set(circuit.inputs)
+    return [d for d in circuit.devices if d.g in inputs and d.d == d.g + "_N"]
+
+
+def pass_nfets(circuit):
+    """Nfets between two signal nets, apart from the output stage and the input inverters."""
+    supplies = set(circuit.supplies)
+    others = {d.name for d in output_stage(circuit) + input_inverters(circuit)}
+    return [d for d in circuit.devices if tech.MODELS[d.model]["kind"] == "n" and d.name not in others
+            and d.d not in supplies and d.s not in supplies]
+
+
 def _key(kind, gate, ends):
     return kind, gate.lower(), frozenset(net.lower() for net in ends)
 
@@ -203,33 +218,43 @@ class Edited:
     changed: dict               # device line name -> (old line, new line)
 
 
-def edit(text, circuit, restore=None, nfet=None, pfet=None, name=None):
-    """A copy of an extracted netlist of `circuit` with its restoring pfets at `restore` and its
-    output devices at `nfet` and `pfet` (each a Size, or None to keep them); `name` renames the
+def _plan(plan, netlist, circuit, devices, sizes, what):
+    """Adds each device's lines at the size of its kind to `plan`; a line planned twice is refused."""
+    for kind, size in sizes.items():
+        if size is not None:
+            _check_size(size, kind)
+    if not devices:
+        raise NetlistError(f"{circuit.name} has no {what}")
+    for dev_name, lines in locate(netlist, circuit, devices).items():
+        size = sizes.get(tech.MODELS[circuit.device(dev_name).model]["kind"])
+        if size is None:
+            continue
+        for line in lines:
+            if line.index in plan:
+                raise NetlistError(f"{circuit.name}: line {line.index + 1} ({line.name}) is one of the {what} "
+                                   "and already resized as another group")
+            plan[line.index] = (line, size)
+
+
+def edit(text, circuit, restore=None, nfet=None, pfet=None, name=None, pass_nfet=None, input_nfet=None,
+         input_pfet=None):
+    """A copy of an extracted netlist of `circuit` with its restoring pfets at `restore`, its
+    output devices at `nfet` and `pfet`, its pass nfets at `pass_nfet` and its input inverters at
+    `input_nfet` and `input_pfet` (each a Size, or None to keep them); `name` renames the
     subcircuit. Every other line is kept as it is."""
     netlist = parse(text)
     if netlist.name != circuit.name:
         raise NetlistError(f"the netlist holds {netlist.name}, not {circuit.name}")
     plan = {}
     if restore is not None:
-        _check_size(restore, "p")
-        devices = restoring(circuit)
-        if not devices:
-            raise NetlistError(f"{circuit.name} has no restoring pfets")
-        for lines in locate(netlist, circuit, devices).values():
-            plan.update({line.index: (line, restore) for line in lines})
+        _plan(plan, netlist, circuit, restoring(circuit), {"p": restore}, "restoring pfets")
     if nfet is not None or pfet is not None:
-        sizes = {"n": nfet, "p": pfet}
-        for kind, size in sizes.items():
-            if size is not None:
-                _check_size(size, kind)
-        devices = output_stage(circuit)
-        if not devices:
-            raise NetlistError(f"{circuit.name} has no output devices")
-        for dev_name, lines in locate(netlist, circuit, devices).items():
-            size = sizes[tech.MODELS[circuit.device(dev_name).model]["kind"]]
-            if size is not None:
-                plan.update({line.index: (line, size) for line in lines})
+        _plan(plan, netlist, circuit, output_stage(circuit), {"n": nfet, "p": pfet}, "output devices")
+    if pass_nfet is not None:
+        _plan(plan, netlist, circuit, pass_nfets(circuit), {"n": pass_nfet}, "pass nfets")
+    if input_nfet is not None or input_pfet is not None:
+        _plan(plan, netlist, circuit, input_inverters(circuit), {"n": input_nfet, "p": input_pfet},
+              "input inverters")
 
     out, changed = [], {}
     for index, raw in enumerate(text.splitlines(keepends=True)):
