@@ -160,7 +160,7 @@ def test_stages(check):
 # GRID
 def test_grid():
     counts = {cell: len(stages.grid_of(cell)) for cell in stages.CELLS}
-    assert counts == {XOR: 53, FA_DD: 70, FA_SD: 86}
+    assert counts == {XOR: 80, FA_DD: 97, FA_SD: 113}
     for cell in stages.CELLS:
         runs = stages.grid_of(cell)
         assert len(set(runs)) == len(runs)

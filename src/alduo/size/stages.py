@@ -72,13 +72,12 @@ def chosen(cell, width=SHOWN_W, **change):
 def grid_of(cell):
     """(variant, corner, transition) of every run of a cell, in order and without repeats.
 
-    At ss every stage meets every width; at tt the chosen stage meets every width and the other stages
-    are run at SHOWN_W only, since the exploratory runs found tt's skew set by the inputs, not the stage.
-    The old pass width and input inverters are run at every width at ss and at SHOWN_W at tt; fa_dd_1
-    also runs the old pass width with every stage at ss, to show that no stage restores it."""
+    Every stage meets every width at both corners. The old pass width and input inverters are run with the
+    chosen stage, at every width at ss and at SHOWN_W at tt; fa_dd_1 also runs the old pass width with
+    every stage at ss, to show that no stage makes up for it."""
     adder = cell != "alduo__cplxor2_dd_1"
     ss = [chosen(cell, w, stage=s) for s in STAGES for w in WIDTHS]
-    tt = [chosen(cell, w) for w in WIDTHS] + [chosen(cell, stage=s) for s in STAGES]
+    tt = list(ss)
     if adder:
         ss += [chosen(cell, w, passes=PASSES[0]) for w in WIDTHS]
         tt += [chosen(cell, passes=PASSES[0])]
@@ -393,9 +392,9 @@ def report_text(rows, meta):
             if cell == "alduo__fa_sd_1":
                 tail.append(f"inputs {_pair(CHOSEN['inputs'])}")
             named = f"stage ({', '.join(tail)})" if tail else "stage"
+            lines += width_table(rows, [(_pair(s), lambda w, s=s: chosen(cell, w, stage=s)) for s in STAGES],
+                                 corner, bound, window, named)
             if corner == "ss":
-                lines += width_table(rows, [(_pair(s), lambda w, s=s: chosen(cell, w, stage=s)) for s in STAGES],
-                                     corner, bound, window, named)
                 if cell != "alduo__cplxor2_dd_1":
                     lines += [""] + width_table(
                         rows, [(f"{PASSES[0]:g}", lambda w: chosen(cell, w, passes=PASSES[0]))], corner, bound,
@@ -408,15 +407,12 @@ def report_text(rows, meta):
                     lines += [""] + width_table(rows, [(_pair(i), lambda w, i=i: chosen(cell, w, inputs=i))
                                                        for i in INPUTS], corner, bound, window,
                                                 f"inputs (stage {_pair(CHOSEN['stage'])}, pass {CHOSEN['passes']:g})")
-            else:
-                lines += width_table(rows, [(_pair(CHOSEN["stage"]), lambda w: chosen(cell, w))], corner, bound,
-                                     window, named)
-                others = [(f"stage {_pair(s)}", chosen(cell, stage=s)) for s in STAGES]
-                if cell != "alduo__cplxor2_dd_1":
-                    others.append((f"pass {PASSES[0]:g}", chosen(cell, passes=PASSES[0])))
+            elif cell != "alduo__cplxor2_dd_1":
+                others = [("as chosen", chosen(cell)), (f"pass {PASSES[0]:g}", chosen(cell, passes=PASSES[0]))]
                 if cell == "alduo__fa_sd_1":
-                    others += [(f"inputs {_pair(i)}", chosen(cell, inputs=i)) for i in INPUTS]
-                lines += [""] + point_table(rows, others, corner, bound, window, f"at W {SHOWN_W:g}, one choice changed")
+                    others += [(f"inputs {_pair(i)}", chosen(cell, inputs=i)) for i in INPUTS if i != CHOSEN["inputs"]]
+                lines += [""] + point_table(rows, others, corner, bound, window,
+                                            f"at W {SHOWN_W:g}, stage {_pair(CHOSEN['stage'])}")
     return "\n".join(lines) + "\n"
 
 
