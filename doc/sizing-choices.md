@@ -154,3 +154,80 @@ The sizing study then sizes the pull-up width under mismatch from these stages. 
 - Only ss without mismatch was run, and the inputs were ideal ramps with both rails together. The spread bench adds mismatch, real drivers and 100 ps between a pair's rails.
 - Energy and leakage at tt were computed only for the rows compared above.
 - The pull-up length was kept at 0.15 um, and fa_sd_1's input inverters were not changed.
+
+## Under the spread bench's drive
+
+The sweep above drove both rails of a pair with one ideal ramp. The spread bench (`doc/spread-bench.md`) drives each rail through its own inverter and RC, with 100 ps between the rails of a pair, and exploratory runs of that bench at ss and tt showed that the sweep's stages are not enough. They led to the choices below, which the cells are being redrawn with. `python -m alduo.size.stages` repeats those runs as a study. It ran as `python -m alduo.size.stages --jobs 2` at commit 9f10613 and writes `build/sizing/stages.json`, `stages.md` (every table of the grid) and `stages.png` (skew and restore against pull-up width, a panel for each cell and corner).
+
+### Bench
+
+Every run is one deck of the spread bench with one instance and no mismatch, written and judged by the sizing study's own `Runner` and `Trial` (`alduo.size.search`).
+
+| item | value |
+|---|---|
+| corners | ss (1.60 V, -40 C) and tt (1.80 V, 25 C) of `signoff/alduo.limits.toml`, no mismatch |
+| inputs | the bench's drivers, edge at the pin 0.5 ns and 0.3 ns (20-80%) at both corners, and 0.2 ns at tt |
+| loads | min_capacitance (1.742 fF at ss, 1.781 fF at tt, the Liberty's least dual-rail input) on every output, then 20 fF |
+| figures | largest rail skew and latest restore over every event and both loads of the deck |
+| pass | the bench finds no miss, so the skew is inside 100 ps and the restore inside 1 ns |
+
+The cells in this tree are drawn as on main, with the least pull-ups, the old output stages (0.65/0.84 um, 0.65/1.0 um in cplxor2_dd_1), pass nfets of 0.42 um in the adders and fa_sd_1's input inverters at 0.65/0.84 um. Every variant is an edit of those extractions by `alduo.size.edit`, so the wiring capacitance is that of the old drawing. The editor finds each group by its nets in the cell's circuit:
+
+- pass nfets are the nfets with neither end on a supply that are neither output devices nor input inverters (MPASS1 to MPASS4 in cplxor2_dd_1, MH, MS and MK 1 to 4 in the adders);
+- input inverters are the devices whose gate is an input and whose drain is that input's `_N` net (fa_sd_1's IA, IB and ICI);
+- a device that is missing, doubled, or in two resized groups is refused, and the diffusion areas scale with the width.
+
+### Grid
+
+- Every output stage (1.0/1.26, 1.0/1.68, 1.5/2.1 and 2.0/2.1 um) at every pull-up width (0.84, 1.26, 1.68 and 2.1 um, standard Vt, L 0.15 um), at both corners and every input edge, with pass nfets of 0.65 um in the adders and fa_sd_1's inputs at 1.5/2.1 um.
+- Pass nfets of 0.42 um with the 1.5/2.1 stage, at every width at ss and at 1.68 um at tt. fa_dd_1 also runs them with every stage at 1.68 um at ss.
+- fa_sd_1's inputs at 0.65/0.84 and 1.0/1.26 um with the 1.5/2.1 stage, at every width at ss and at 1.68 um at tt.
+
+The old pass width and input inverters were not crossed with every stage at tt, and fa_sd_1's pass width was not crossed with its inputs, because the rows above already show which factor sets each figure. The grid is 290 decks and took 1890 CPU s (31.5 minutes) of ngspice, about 6.5 s a deck for every cell. Of these, 1332 CPU s are records of identical decks kept from two runs at commit def4420, the same grid without the full stage plane at tt.
+
+The figures of the exploratory runs are repeated within 0.7 ps of skew and 6 ps of restore (cplxor2_dd_1 at ss 118.3 / 0.906 and 62.8 / 0.750, fa_dd_1 65.0 / 0.986 and 56.1 / 0.836, fa_sd_1 at 0.3 ns 79.7 / 1.005, 68.2 / 0.924 and 59.1 / 0.903). Their finding that cplxor2_dd_1's skew at tt with 0.5 ns inputs stays at 135 to 164 ps whatever the stage is not repeated. It holds for the 1.0/1.26 and 1.5/2.1 stages, 2.0/2.1 gives 214 to 228 ps, and 1.0/1.68 gives 77 to 82 ps from 0.84 to 1.68 um and 119 ps at 2.1 um.
+
+### Before and after
+
+Each choice is shown at a pull-up width of 1.68 um with every other choice as chosen. The figures are skew in ps (margin to 100 ps) / restore in ns (margin to 1 ns, in ps), and the last column gives the least margins over both edges at ss.
+
+| cell | choice | value | ss 0.5 ns | ss 0.3 ns | tt 0.5 ns | tt 0.3 ns | least margins at ss, ps |
+|---|---|---|---|---|---|---|---|
+| cplxor2_dd_1 | output stage | before 1/1.26 | 135.5 (-36) / 0.912 (+88) | 104.1 (-4) / 0.751 (+249) | 134.5 (-34) / 0.638 (+362) | 97.3 (+3) / 0.544 (+456) | -36, +88 |
+| cplxor2_dd_1 | output stage | after 1.5/2.1 | 62.8 (+37) / 0.750 (+250) | 58.6 (+41) / 0.614 (+386) | 163.6 (-64) / 0.567 (+433) | 79.6 (+20) / 0.469 (+531) | +37, +250 |
+| fa_dd_1 | output stage | before 1/1.68 | 77.1 (+23) / 1.034 (-34) | 58.2 (+42) / 0.877 (+123) | 99.0 (+1) / 0.723 (+277) | 67.6 (+32) / 0.629 (+371) | +23, -34 |
+| fa_dd_1 | output stage | after 1.5/2.1 | 65.0 (+35) / 0.986 (+14) | 56.1 (+44) / 0.836 (+164) | 147.8 (-48) / 0.696 (+304) | 76.2 (+24) / 0.600 (+400) | +35, +14 |
+| fa_dd_1 | pass nfets | before 0.42 | 65.4 (+35) / 1.176 (-176) | 62.2 (+38) / 1.032 (-32) | 100.3 (-0) / 0.881 (+119) | 68.7 (+31) / 0.756 (+244) | +35, -176 |
+| fa_dd_1 | pass nfets | after 0.65 | 65.0 (+35) / 0.986 (+14) | 56.1 (+44) / 0.836 (+164) | 147.8 (-48) / 0.696 (+304) | 76.2 (+24) / 0.600 (+400) | +35, +14 |
+| fa_sd_1 | output stage | before 1/1.68 | 63.6 (+36) / 1.107 (-107) | 59.7 (+40) / 0.942 (+58) | 54.3 (+46) / 0.769 (+231) | 40.5 (+59) / 0.670 (+330) | +36, -107 |
+| fa_sd_1 | output stage | after 1.5/2.1 | 61.0 (+39) / 1.068 (-68) | 59.1 (+41) / 0.903 (+97) | 52.5 (+48) / 0.749 (+251) | 39.2 (+61) / 0.649 (+351) | +39, -68 |
+| fa_sd_1 | pass nfets | before 0.42 | 59.8 (+40) / 1.247 (-247) | 58.0 (+42) / 1.055 (-55) | 55.4 (+45) / 0.896 (+104) | 43.4 (+57) / 0.756 (+244) | +40, -247 |
+| fa_sd_1 | pass nfets | after 0.65 | 61.0 (+39) / 1.068 (-68) | 59.1 (+41) / 0.903 (+97) | 52.5 (+48) / 0.749 (+251) | 39.2 (+61) / 0.649 (+351) | +39, -68 |
+| fa_sd_1 | input inverters | before 0.65/0.84 | 81.0 (+19) / 1.147 (-147) | 79.7 (+20) / 1.005 (-5) | 85.3 (+15) / 0.830 (+170) | 65.2 (+35) / 0.727 (+273) | +19, -147 |
+| fa_sd_1 | input inverters | after 1.5/2.1 | 61.0 (+39) / 1.068 (-68) | 59.1 (+41) / 0.903 (+97) | 52.5 (+48) / 0.749 (+251) | 39.2 (+61) / 0.649 (+351) | +39, -68 |
+
+The least passing width of the chosen design is 1.26 um at ss in every cell (0.3 ns inputs for fa_sd_1) and 0.84 um at tt where any width passes.
+
+| cell | ss 0.5 ns | ss 0.3 ns | tt 0.5 ns | tt 0.3 ns | tt 0.2 ns |
+|---|---|---|---|---|---|
+| cplxor2_dd_1 | 1.26 | 1.26 | none | 0.84 | 0.84 |
+| fa_dd_1 | 1.26 | 1.26 | none | 0.84 | 0.84 |
+| fa_sd_1 | none | 1.26 | 0.84 | 0.84 | 0.84 |
+
+### Reasons
+
+- **Output stage 1.5/2.1 um.** At ss it is the only stage with which fa_dd_1 restores inside the window with 0.5 ns inputs (0.993 ns at 1.26 um and 0.986 ns at 1.68 um, against 1.034 ns with 1.0/1.68 and 1.003 ns with 2.0/2.1 at 1.68 um). It gives the earliest restore of the four stages in every cell, corner, edge and width but one (fa_sd_1 at ss with 0.5 ns inputs and 2.1 um, where 2.0/2.1 is 0.3 ps earlier). With 0.5 ns inputs it gives the most skew margin to cplxor2_dd_1 at ss (62.8 ps at 1.68 um). The price is at tt. With 0.5 ns inputs the dual-rail cells reach 161 to 165 ps (cplxor2_dd_1) and 146 to 148 ps (fa_dd_1) at every width, while the 1.0/1.68 stage stays at 76.8 to 81.8 ps and 74.5 to 99.0 ps from 0.84 to 1.68 um. cplxor2_dd_1 with the 1.0/1.68 stage passes all four conditions at 1.26 and 1.68 um (18 ps of skew margin at tt and 202 ps of window at ss, at 1.68 um), which the chosen stage does not. For fa_dd_1 neither stage passes both corners at 0.5 ns, since 1.0/1.68 misses the ss window by 34 ps or more.
+- **Pass nfets 0.65 um in the adders.** With 0.42 um no stage restores fa_dd_1 inside the window at ss with 0.5 ns inputs (1.176 to 1.295 ns at 1.68 um), nor does any width with the 1.5/2.1 stage (1.134 to 1.252 ns). 0.65 um brings it to 0.986 ns, and fa_sd_1 from 1.247 ns to 1.068 ns. The wider pass nfets cost skew at tt with 0.5 ns inputs, where fa_dd_1 goes from 100.3 ps to 147.8 ps.
+- **fa_sd_1's input inverters 1.5/2.1 um.** At ss with 0.3 ns inputs and 1.68 um, 0.65/0.84 misses the window (1.005 ns) and 1.0/1.26 and 1.5/2.1 pass with 76 ps and 97 ps to spare. At 1.68 um, 1.5/2.1 also gives the least skew at both corners (59.1 ps against 79.7 ps at ss, 52.5 ps against 85.3 ps at tt with 0.5 ns inputs). With 0.5 ns inputs at ss no inverter size restores inside the window (1.056 ns at best).
+
+### What the sizing study has to decide
+
+- The pull-up width under mismatch. The chosen design passes without mismatch from 1.26 um at ss, and its least margins there at 1.68 um are 37 ps and 250 ps (cplxor2_dd_1), 35 ps and 14 ps (fa_dd_1) and, with 0.3 ns inputs, 41 ps and 97 ps (fa_sd_1). fa_dd_1's window margin is within the bench's own error of about 10 ps, so mismatch will decide it.
+- max_transition. With the chosen stage, the skew of both dual-rail-input cells at tt with 0.5 ns inputs and 100 ps between rails is over the bound at any width, and it passes at 0.3 ns. fa_sd_1 meets tt at 0.5 ns but misses the ss window there at any width, and passes at 0.3 ns from 1.26 um. So every cell needs a max_transition of about 0.3 ns at the chosen stage.
+- Whether the stage of cplxor2_dd_1 should be 1.0/1.68 instead, which meets both corners at 0.5 ns without mismatch. A stage between the two (a 2.1 um pfet with a 1.0 to 1.3 um nfet) was not run.
+
+### Limits of the stage figures
+
+- The variants are edits of the old drawing, so its wiring capacitance and diffusion sharing are kept. Wider devices will be drawn with other wiring, so the redrawn cells must be run again.
+- One instance without mismatch was run. The bench's figures are good to about 10 ps of restore and 7 ps of skew (`doc/spread-bench.md`, cross-check).
+- cplxor2_dd_1's pass nfets stay as drawn (0.65 um), and the pull-ups are standard Vt with L 0.15 um throughout.
