@@ -9,8 +9,10 @@ from pathlib import Path
 import gdstk
 
 from . import backend as backends
-from . import views
+from . import tech, views
 from .cells import FAMILIES
+from .cells.common import PULL_UPS
+from .prims import PrimitiveError, length_nm
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -28,12 +30,51 @@ def default_sizing_path():
 
 
 def sizing_table(path=None):
+    """The sizing table, refused on the first family or key that a recipe cannot draw from."""
     path = Path(path or default_sizing_path())
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)
+            table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BuildError(f"sizing table '{path}' cannot be read: {error}") from error
+    for name, family in FAMILIES.items():
+        if hasattr(family, "SIZED"):
+            problem = _sizing_problem(table, name, family.SIZED)
+            if problem:
+                raise BuildError(f"sizing table '{path}': {problem}")
+    return table
+
+
+def _sizing_problem(table, name, pairs):
+    """What keeps the family's rows from being drawn, or None.
+
+    Keys other than these stay free for the sizing study; the inverter pairs take exactly wn and wp.
+    """
+    rows = table.get(name)
+    if not isinstance(rows, dict):
+        return f"[{name}] is missing"
+    for key in ("model", "w", "l") + pairs:
+        if key not in rows:
+            return f"{name}.{key} is missing"
+    if rows["model"] not in PULL_UPS:
+        return f"{name}.model {rows['model']!r} is no pull-up flavour ({', '.join(PULL_UPS)})"
+    sizes = [("w", rows["w"], tech.MIN_W), ("l", rows["l"], tech.MIN_L)]
+    for pair in pairs:
+        widths = rows[pair]
+        if not isinstance(widths, dict):
+            return f"{name}.{pair} is not a table of wn and wp"
+        for key in sorted(set(widths) - {"wn", "wp"}):
+            return f"{name}.{pair}.{key} is not wn or wp"
+        for key in ("wn", "wp"):
+            if key not in widths:
+                return f"{name}.{pair}.{key} is missing"
+            sizes.append((f"{pair}.{key}", widths[key], tech.MIN_W))
+    for key, value, least in sizes:
+        try:
+            length_nm(value, f"{name}.{key}", least, "the kit's least" + (" width" if least == tech.MIN_W else " length"))
+        except PrimitiveError as error:
+            return str(error)
+    return None
 
 
 def catalogue():

@@ -2,6 +2,7 @@
 
 import heapq
 import math
+import random
 from dataclasses import dataclass, field
 
 from . import tech
@@ -19,8 +20,18 @@ NODE_HALF = {LI: (85, 85), M1: (145, 115)}   # li1 node, and the met1 pad that a
 WIRE_HALF = tech.RULES["m1.1"] // 2
 ESCAPE_REACH = 3 * tech.RULES["m1.1"] + WIRE_HALF     # the block router's 0.42 um stub and its end extension
 
+# Negotiation schedules (seed, growth of the price of sharing), tried in turn. The first routes the nets
+# in one fixed order with a steep price; the others take a new order every pass from a fixed seed and
+# raise the price gently, which breaks the cycles where two nets keep taking the same track in turn.
+SCHEDULES = ((None, 1.3), (1, 1.1), (2, 1.1), (3, 1.1))
+PASSES = 200
+
 
 class LayoutError(RuntimeError):
+    pass
+
+
+class CongestionError(LayoutError):
     pass
 
 
@@ -114,14 +125,28 @@ class CellLayout:
         self.fets.append(placed)
         return placed
 
-    def pin(self, net, near, direction="INPUT"):
+    def pin(self, net, near=None, direction="INPUT"):
         """A pin on li1, on two free track points of the pin grid, placed when the cell is routed.
 
         The spot nearest the net's own wires in a trial route without pins, with the least of the other nets'
         wiring around it, is taken. `near` (column, row) stands in for the net's wires where it has none, and
-        decides between equal spots.
+        decides between equal spots; by default it is the pin-grid column at or after the net's first source,
+        drain or gate, on row 7.
         """
+        if near is None:
+            cols = [col for placed in self.fets for key, columns in (("S", placed.sd_cols[0::2]),
+                                                                     ("D", placed.sd_cols[1::2]),
+                                                                     ("G", placed.gate_cols))
+                    if placed.nets[key] == net for col in columns]
+            if not cols:
+                raise LayoutError(f"{self.name}: pin {net} is on no placed device")
+            near = (min(cols) | 1, 7)
         self.pins.append(Pin(net, None, (), direction, near))
+
+    def fit(self, spare=0):
+        """Narrow the cell to the least sites that hold every device, and `spare` more."""
+        last = max(placed.sd_cols[-1] for placed in self.fets)
+        self.sites = -(-(last + 2) // 2) + spare
 
     # GATE CONTACTS
     def _gate_poly(self, placed, row):
@@ -157,13 +182,27 @@ class CellLayout:
         li_taken = []     # (net, rect) of contact strips and pads so far
         for placed in self.fets:
             li_taken += [(net, strip) for net, _, strip in placed.strips()]
+        # A contact strip leaves its diffusion through the track point just past its end, often to a
+        # contact up to met1, so a pad beside the strip keeps that point free
+        escape = {"n": {}, "p": {}}
+        for placed in self.fets:
+            for _, col, strip in placed.strips():
+                held = [j for j in range(ROWS) if strip.y0 <= row_y(j) <= strip.y1]
+                if placed.band == "n":
+                    escape["n"][col] = max(escape["n"].get(col, 0), held[-1] + 1)
+                else:
+                    escape["p"][col] = min(escape["p"].get(col, ROWS), held[0] - 1)
         order = sorted((p for p in self.fets if not p.follower), key=lambda p: (p.band, p.x0))
         for placed in order:
             if placed.pad_col is None:
                 cols = placed.gate_cols
                 placed.pad_col = cols[len(cols) // 2]
             gate = placed.nets["G"]
-            for row in (n_rows if placed.band == "n" else p_rows):
+            rows = n_rows if placed.band == "n" else p_rows
+            beside = [escape[placed.band][k] for k in (placed.pad_col - 1, placed.pad_col + 1)
+                      if k in escape[placed.band]]
+            rows = [j for j in rows if all(abs(j - e) >= 2 for e in beside)]
+            for row in rows:
                 poly = self._gate_poly(placed, row)
                 pad_li = Rect("li1", col_x(placed.pad_col) - 85, row_y(row) - 165,
                               col_x(placed.pad_col) + 85, row_y(row) + 165)
@@ -375,10 +414,11 @@ class CellLayout:
                 # Keep the clashing path; the clash counts as congestion and the next pass avoids it
                 path, fallback, barred = fallback, None, set()
             else:
-                # A path may not put two contacts side by side (ct.2); bar the later one and search again
+                # A path may not put a contact beside another of its own or of the net's earlier paths (ct.2);
+                # bar the later one and search again
                 new_vias = [(a[1], a[2]) for a, b in zip(path, path[1:]) if a[0] != b[0]]
-                clash = next((v for n, v in enumerate(new_vias) for w in new_vias[n + 1:]
-                              if abs(v[0] - w[0]) <= 1 and abs(v[1] - w[1]) <= 1), None)
+                clash = next((v for n, v in enumerate(new_vias) for w in new_vias[n + 1:] + via_nodes
+                              if v != w and abs(v[0] - w[0]) <= 1 and abs(v[1] - w[1]) <= 1), None)
                 if clash is not None:
                     barred.add(clash)
                     fallback = fallback or path
@@ -396,15 +436,25 @@ class CellLayout:
         return edges, via_nodes, tree
 
     def route(self):
-        """Route without the pins, put each pin beside its own net's wires, then route again with them."""
-        self._trial_use = {}
-        if any(pin.col is None for pin in self.pins):
-            for net, (edges, vias, tree) in self._negotiate(with_pins=False).items():
-                for node in tree:
-                    self._trial_use[node] = net
-        return self._negotiate(with_pins=True)
+        """Route without the pins, put each pin beside its own net's wires, then route again with them.
 
-    def _negotiate(self, with_pins, iterations=300):
+        Each schedule of SCHEDULES is tried in turn until one routes without sharing.
+        """
+        failures = []
+        for seed, growth in SCHEDULES:
+            for pin in self.pins:
+                pin.col, pin.rows = None, ()
+            self._trial_use = {}
+            try:
+                for net, (edges, vias, tree) in self._negotiate(False, seed, growth).items():
+                    for node in tree:
+                        self._trial_use[node] = net
+                return self._negotiate(True, seed, growth)
+            except CongestionError as error:
+                failures.append(str(error).split(": ", 1)[1])
+        raise CongestionError(f"{self.name}: every schedule failed ({'; '.join(failures)})")
+
+    def _negotiate(self, with_pins, seed=None, growth=1.3, iterations=PASSES):
         """Negotiated congestion: every net is routed, then nets that share a track pay more, until none do.
 
         Each pin's way out for the block router takes part as a net of its own. Before every pass it takes
@@ -428,8 +478,12 @@ class CellLayout:
         routes = {}
         penalty = 1.0
         escapes = {pin_net: options[0] for pin_net, options in ways.items()}
+        shuffler = random.Random(seed) if seed is not None else None
         for iteration in range(iterations):
-            for net in nets:
+            order = list(nets)
+            if shuffler is not None and iteration:
+                shuffler.shuffle(order)
+            for net in order:
                 routes.pop(net, None)
                 use = {LI: {}, M1: {}}
                 via_use = {}
@@ -472,10 +526,10 @@ class CellLayout:
                 return routes
             for key in conflicts:
                 history[key] = history.get(key, 0) + 1
-            penalty *= 1.3
+            penalty *= growth
             for pin_net, options in ways.items():
                 escapes[pin_net] = min(options, key=lambda way: len(way[0] & wires) + len(way[1] & contacts_used))
-        raise LayoutError(f"{self.name}: routing still shares {len(conflicts)} track points after {iterations} passes")
+        raise CongestionError(f"{self.name}: routing still shares {len(conflicts)} track points after {iterations} passes")
 
     def _conflicts(self, routes):
         seen = {LI: {}, M1: {}}

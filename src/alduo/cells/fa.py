@@ -1,55 +1,55 @@
 """CPL full adder: a restored half sum H steers the sum and carry pass networks."""
 
-from .common import chain, inverter, restore_pair
+from .common import GAP, inverter, restore_pair, row
 
 FUNCTION = {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
             "CO": "(A & B) | (A & CI) | (B & CI)", "CO_N": "!((A & B) | (A & CI) | (B & CI))"}
 PASS_W = 0.42
 
 
-def core(c, restore):
+def core(c, sizes):
     # Half sum: H = A ^ B, restored because it drives the gates below
     c.add("MH1", "nfet_01v8", PASS_W, 0.15, d="H", g="B_N", s="A")
     c.add("MH2", "nfet_01v8", PASS_W, 0.15, d="H", g="B", s="A_N")
     c.add("MH3", "nfet_01v8", PASS_W, 0.15, d="H_N", g="B_N", s="A_N")
     c.add("MH4", "nfet_01v8", PASS_W, 0.15, d="H_N", g="B", s="A")
-    restore_pair(c, "MRH", "H", "H_N", restore)
+    restore_pair(c, "MRH", "H", "H_N", sizes)
     # Sum: SX = H ^ CI
     c.add("MS1", "nfet_01v8", PASS_W, 0.15, d="SX", g="H", s="CI_N")
     c.add("MS2", "nfet_01v8", PASS_W, 0.15, d="SX", g="H_N", s="CI")
     c.add("MS3", "nfet_01v8", PASS_W, 0.15, d="SX_N", g="H", s="CI")
     c.add("MS4", "nfet_01v8", PASS_W, 0.15, d="SX_N", g="H_N", s="CI_N")
-    restore_pair(c, "MRS", "SX", "SX_N", restore)
+    restore_pair(c, "MRS", "SX", "SX_N", sizes)
     # Carry: KX = H ? CI : A
     c.add("MK1", "nfet_01v8", PASS_W, 0.15, d="KX", g="H", s="CI")
     c.add("MK2", "nfet_01v8", PASS_W, 0.15, d="KX", g="H_N", s="A")
     c.add("MK3", "nfet_01v8", PASS_W, 0.15, d="KX_N", g="H", s="CI_N")
     c.add("MK4", "nfet_01v8", PASS_W, 0.15, d="KX_N", g="H_N", s="A_N")
-    restore_pair(c, "MRK", "KX", "KX_N", restore)
-    inverter(c, "S", "SX_N", "S")
-    inverter(c, "SN", "SX", "S_N")
-    inverter(c, "CO", "KX_N", "CO")
-    inverter(c, "CON", "KX", "CO_N")
+    restore_pair(c, "MRK", "KX", "KX_N", sizes)
+    inverter(c, "S", "SX_N", "S", sizes["stage"])
+    inverter(c, "SN", "SX", "S_N", sizes["stage"])
+    inverter(c, "CO", "KX_N", "CO", sizes["stage"])
+    inverter(c, "CON", "KX", "CO_N", sizes["stage"])
     c.restored = ["H", "H_N", "SX", "SX_N", "KX", "KX_N"]
     c.pass_nodes = []     # every pass node here drives a gate, so none is left unrestored
 
 
-def place_core(lay, c, col):
-    """The adder's devices from column `col`; returns the last column used."""
-    end = chain(lay, c, "n", col, "A", [("MH1", "H"), ("MH2", "A_N"), ("MH3", "H_N"), ("MH4", "A"),
-                                         ("MK2", "KX"), ("MK1", "CI"), ("MS2", "SX"), ("MS1", "CI_N")])
-    end = chain(lay, c, "n", end + 3, "CI", [("MS3", "SX_N"), ("MS4", "CI_N"), ("MK3", "KX_N"), ("MK4", "A_N")])
-    outputs = end + 3
-    end = chain(lay, c, "n", outputs, "S", [("MNS", "VGND"), ("MNSN", "S_N")])
-    below = dict(lay.last_chain)
-    last = chain(lay, c, "n", end + 3, "CO", [("MNCO", "VGND"), ("MNCON", "CO_N")])
-    below.update(lay.last_chain)
-    # Restoring pairs sit over the diffusion that feeds them
-    chain(lay, c, "p", col + 2, "H", [("MRH1", "VPWR"), ("MRH2", "H_N")])
-    chain(lay, c, "p", col + 9, "KX", [("MRK1", "VPWR"), ("MRK2", "KX_N")])
-    chain(lay, c, "p", col + 16, "SX", [("MRS1", "VPWR"), ("MRS2", "SX_N")])
-    # Output pfets share the poly of the nfets below
-    gates = {"MPS": below["MNS"], "MPSN": below["MNSN"], "MPCO": below["MNCO"], "MPCON": below["MNCON"]}
-    end = chain(lay, c, "p", outputs, "S", [("MPS", "VPWR"), ("MPSN", "S_N")], gates)
-    chain(lay, c, "p", end + 3, "CO", [("MPCO", "VPWR"), ("MPCON", "CO_N")], gates)
+def place_core(lay, c, col, inverters=()):
+    """The adder's devices from column `col`, with the named inverters (nfet names) placed between the
+    pass networks and the output stage; returns the last column used."""
+    end = row(lay, c, "n", col, ["MH1", "MH2", "MH3", "MH4", "MK2", "MK1", "MS2", "MS1",
+                                 "MS3", "MS4", "MK3", "MK4"])
+    # Each restoring pfet's drain sits over the diffusion column of its node where it can
+    end = max(end, row(lay, c, "p", col, ["MRH1", "MRH2", "MRK1", "MRS1", "MRS2", "MRK2"]))
+    # Output pfets, and inverter pfets, share the poly of the nfets below
+    stage = [f"MN{name}" for name in ("S", "SN", "CO", "CON")]
+    if inverters:
+        end = row(lay, c, "n", end + GAP, list(inverters))
+        below = lay.last_chain
+        row(lay, c, "p", below[inverters[0]].first_col, [f"MP{n[2:]}" for n in inverters],
+            {f"MP{n[2:]}": p for n, p in below.items()})
+    outputs = end + GAP
+    last = row(lay, c, "n", outputs, stage)
+    below = lay.last_chain
+    row(lay, c, "p", outputs, [f"MP{n[2:]}" for n in stage], {f"MP{n[2:]}": p for n, p in below.items()})
     return last

@@ -3,36 +3,37 @@
 from ..circuit import Circuit, PREFIX
 from ..layout import CellLayout
 from . import fa
-from .common import chain, inverter
+from .common import GAP, inverter, row
 
 DRIVES = (1,)
 FUNCTION = fa.FUNCTION
 LEGAL = None
-SITES = {1: 30}
+SIZED = ("stage", "inputs")
 
 
 def circuit(drive, sizing):
+    sizes = sizing["fa_sd"]
     c = Circuit(f"{PREFIX}fa_sd_{drive}", ["A", "B", "CI"], ["CO", "CO_N", "S", "S_N"])
     for net in ("A", "B", "CI"):
-        inverter(c, f"I{net}", net, f"{net}_N")
-    fa.core(c, sizing["fa_sd"])
+        inverter(c, f"I{net}", net, f"{net}_N", sizes["inputs"])
+    fa.core(c, sizes)
     c.restored += ["B_N"]      # A_N and CI_N feed only sources and drains
     return c
 
 
 def layout(c, backend):
-    drive = int(c.name.rsplit("_", 1)[1])
-    lay = CellLayout(c.name, SITES[drive], backend)
-    chain(lay, c, "n", 3, "A_N", [("MNIA", "VGND"), ("MNIB", "B_N")])
-    below = dict(lay.last_chain)
-    chain(lay, c, "n", 10, "CI_N", [("MNICI", "VGND")])
-    below.update(lay.last_chain)
-    gates = {"MPIA": below["MNIA"], "MPIB": below["MNIB"], "MPICI": below["MNICI"]}
-    chain(lay, c, "p", 3, "A_N", [("MPIA", "VPWR"), ("MPIB", "B_N")], gates)
-    chain(lay, c, "p", 10, "CI_N", [("MPICI", "VPWR")], gates)
-    fa.place_core(lay, c, 17)
-    for net, spot in (("A", (3, 7)), ("B", (7, 7)), ("CI", (11, 7)),
-                      ("S", (47, 7)), ("S_N", (51, 7)), ("CO", (55, 7)), ("CO_N", (57, 7))):
-        lay.pin(net, spot, "OUTPUT" if net in c.outputs else "INPUT")
+    lay = CellLayout(c.name, 64, backend)
+    row(lay, c, "n", 3, ["MNIA", "MNIB"])
+    below = lay.last_chain
+    end = row(lay, c, "p", 3, ["MPIA", "MPIB"], {f"MP{n[2:]}": p for n, p in below.items()})
+    # The carry-in inverter sits beside the carry and sum networks that its output feeds; the core
+    # starts on an odd column, as in fa_dd
+    core = end + GAP
+    fa.place_core(lay, c, core + 1 - core % 2, ("MNICI",))
+    for net in c.inputs:
+        lay.pin(net)
+    for net in c.outputs:
+        lay.pin(net, direction="OUTPUT")
+    lay.fit()
     lay.draw()
     return lay
