@@ -122,7 +122,9 @@ def test_an_unreadable_sizing_table_is_refused(tmp_path, text):
 
 def test_restoring_pfets_follow_the_sizing_table(tmp_path):
     table = tmp_path / "restore.toml"
-    table.write_text("[cplxor2_dd]\nw = 0.5\nl = 0.2\n")
+    text = (ROOT / "sizing" / "restore.toml").read_text()
+    table.write_text(text.replace("[cplxor2_dd]\nmodel = \"pfet_01v8\"\nw = 1.26\nl = 0.15\n",
+                                  "[cplxor2_dd]\nmodel = \"pfet_01v8\"\nw = 0.5\nl = 0.2\n"))
     c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table(table))
     assert {(d.w, d.l) for d in c.devices if d.name.startswith("MREST")} == {(0.5, 0.2)}
 
@@ -131,7 +133,7 @@ def test_schematic_comes_from_the_circuit():
     c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table())
     text = c.spice()
     assert text.splitlines()[1] == ".subckt alduo__cplxor2_dd_1 A A_N B B_N VGND VNB VPB VPWR X X_N"
-    assert text.count("sky130_fd_pr__") == c.transistors() == 10
+    assert text.count("sky130_fd_pr__") == c.transistors() == 16
 
 
 # NOTCHES

@@ -13,6 +13,7 @@ N_BASE = 400     # bottom of the nfet diffusion
 P_TOP = 5040     # top of the pfet diffusion
 ROWS = 16
 LI, M1 = 0, 1
+RAIL_ROWS = (0, 1, 14, 15)     # met1 track rows inside the rails
 BLOCKED = "#"
 
 SPACING = {LI: tech.RULES["li.3"], M1: tech.RULES["m1.2"]}
@@ -182,12 +183,14 @@ class CellLayout:
         li_taken = []     # (net, rect) of contact strips and pads so far
         for placed in self.fets:
             li_taken += [(net, strip) for net, _, strip in placed.strips()]
-        # A contact strip leaves its diffusion through the track point just past its end, often to a
-        # contact up to met1, so a pad beside the strip keeps that point free
+        # A contact strip whose track points all lie under a rail cannot take a contact up to met1 on
+        # itself, so it leaves through the point just past its end, which a pad beside it keeps free
         escape = {"n": {}, "p": {}}
         for placed in self.fets:
             for _, col, strip in placed.strips():
                 held = [j for j in range(ROWS) if strip.y0 <= row_y(j) <= strip.y1]
+                if any(j not in RAIL_ROWS for j in held):
+                    continue
                 if placed.band == "n":
                     escape["n"][col] = max(escape["n"].get(col, 0), held[-1] + 1)
                 else:
@@ -588,13 +591,13 @@ class CellLayout:
         self.route()
         for net, (edges, via_nodes, tree) in self.routes.items():
             for layer, i, j in tree:
-                if layer == M1 and j in (0, 1, 14, 15):
+                if layer == M1 and j in RAIL_ROWS:
                     continue     # inside a rail
                 hx = 85 if layer == LI else 70
                 wire(net, Rect("li1" if layer == LI else "met1", col_x(i) - hx, row_y(j) - hx,
                                col_x(i) + hx, row_y(j) + hx))
             for a, b in edges:
-                if a[0] == M1 and a[2] in (0, 1, 14, 15) and b[2] in (0, 1, 14, 15):
+                if a[0] == M1 and a[2] in RAIL_ROWS and b[2] in RAIL_ROWS:
                     continue
                 layer = "li1" if a[0] == LI else "met1"
                 half = 85 if a[0] == LI else 70
