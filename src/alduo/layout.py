@@ -176,8 +176,11 @@ class CellLayout:
     def _assign_pads(self):
         band_top = max((p.diff_y[1] for p in self.fets if p.band == "n"), default=N_BASE)
         band_bottom = min((p.diff_y[0] for p in self.fets if p.band == "p"), default=P_TOP)
-        reach = tech.RULES["licon.1"] // 2 + tech.RULES["licon.14"]
-        n_rows = [j for j in range(ROWS) if row_y(j) - reach >= band_top and row_y(j) + reach <= band_bottom]
+        # A poly contact keeps licon.14 from n diffusion, and licon.9 from psdm, which encloses p diffusion by psd.5a
+        half = tech.RULES["licon.1"] // 2
+        reach_n = half + tech.RULES["licon.14"]
+        reach_p = half + max(tech.RULES["licon.14"], tech.RULES["licon.9"] + tech.RULES["nsd.5a"])
+        n_rows = [j for j in range(ROWS) if row_y(j) - reach_n >= band_top and row_y(j) + reach_p <= band_bottom]
         p_rows = list(reversed(n_rows))
         placed_poly = []
         li_taken = []     # (net, rect) of contact strips and pads so far
