@@ -23,9 +23,10 @@ def circuit(drive, sizing):
 
 def layout(c, backend):
     lay = CellLayout(c.name, 64, backend)
-    row(lay, c, "n", 3, ["MNIA", "MNIB"])
+    # A_N's inverter sits next to the core, where A_N feeds the half-sum and carry networks
+    row(lay, c, "n", 3, ["MNIB", "MNIA"])
     below = lay.last_chain
-    end = row(lay, c, "p", 3, ["MPIA", "MPIB"], {f"MP{n[2:]}": p for n, p in below.items()})
+    end = row(lay, c, "p", 3, ["MPIB", "MPIA"], {f"MP{n[2:]}": p for n, p in below.items()})
     # The carry-in inverter sits beside the carry and sum networks that its output feeds; the core
     # starts on an odd column, as in fa_dd
     core = end + GAP
