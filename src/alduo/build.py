@@ -58,20 +58,21 @@ def _sizing_problem(table, name, pairs):
             return f"{name}.{key} is missing"
     if rows["model"] not in PULL_UPS:
         return f"{name}.model {rows['model']!r} is no pull-up flavour ({', '.join(PULL_UPS)})"
-    sizes = [("w", rows["w"], tech.MIN_W), ("l", rows["l"], tech.MIN_L)]
+    sizes = [("w", rows["w"], tech.MIN_W, "width"), ("l", rows["l"], tech.MIN_L, "length")]
     for pair in pairs:
         widths = rows[pair]
         if not isinstance(widths, dict):
             return f"{name}.{pair} is not a table of wn and wp"
-        for key in sorted(set(widths) - {"wn", "wp"}):
-            return f"{name}.{pair}.{key} is not wn or wp"
+        unknown = sorted(set(widths) - {"wn", "wp"})
+        if unknown:
+            return f"{name}.{pair}.{unknown[0]} is not wn or wp"
         for key in ("wn", "wp"):
             if key not in widths:
                 return f"{name}.{pair}.{key} is missing"
-            sizes.append((f"{pair}.{key}", widths[key], tech.MIN_W))
-    for key, value, least in sizes:
+            sizes.append((f"{pair}.{key}", widths[key], tech.MIN_W, "width"))
+    for key, value, least, what in sizes:
         try:
-            length_nm(value, f"{name}.{key}", least, "the kit's least" + (" width" if least == tech.MIN_W else " length"))
+            length_nm(value, f"{name}.{key}", least, f"the kit's least {what}")
         except PrimitiveError as error:
             return str(error)
     return None
