@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from alduo.cells import FAMILIES
 from alduo.circuit import Circuit
 from alduo.size import edit
 from alduo.spread.events import circuit_of
@@ -31,12 +32,20 @@ def load(path, name):
     return module
 
 
+# The case holds the cell as drawn before the redraw, so its circuit is built from the sizes of that time
+BEFORE = {"cplxor2_dd": {"model": "pfet_01v8", "w": 0.42, "l": 0.15, "stage": {"wn": 0.65, "wp": 1.0}}}
+
+
 def xor():
-    return circuit_of("alduo__cplxor2_dd_1")[1]
+    return FAMILIES["cplxor2_dd"].circuit(1, BEFORE)
+
+
+BEFORE_SD = {"fa_sd": {"model": "pfet_01v8", "w": 0.42, "l": 0.15, "stage": {"wn": 0.65, "wp": 0.84},
+                       "inputs": {"wn": 0.65, "wp": 0.84}}}
 
 
 def adder():
-    return circuit_of("alduo__fa_sd_1")[1]
+    return FAMILIES["fa_sd"].circuit(1, BEFORE_SD)
 
 
 def params(line):
@@ -255,7 +264,24 @@ def check_rename(module):
     assert kept_apart_from(XOR, result.text, PULL_UPS | {".subckt", ".ends"})
 
 
-CHECKS = [check_resizes_the_pull_ups, check_resizes_the_output_stage, check_found_by_nets_not_order,
+def check_fingers_share_the_width(module):
+    two = XOR.replace("X2 ", "X2a ", 1)
+    lines = two.splitlines()
+    at = next(k for k, line in enumerate(lines) if line.startswith("X2a "))
+    lines.insert(at + 1, lines[at].replace("X2a ", "X2b ", 1))
+    text = "\n".join(lines) + "\n"
+    circuit = FAMILIES["cplxor2_dd"].circuit(1, BEFORE)
+    circuit.devices = [d if d.name != "MREST2" else type(d)(d.name, d.model, d.w, d.l, 2, d.d, d.g, d.s)
+                       for d in circuit.devices]
+    wide = module.edit(text, circuit, restore=module.Size(1.26))
+    assert [params(wide.changed[name][1])["w"] for name in ("X2a", "X2b")] == ["0.63", "0.63"]
+    narrow = module.edit(text, circuit, restore=module.Size(0.63))
+    assert params(narrow.changed["X2a"][1])["w"] == "0.63"
+    assert narrow.changed["X2b"][1].startswith("* ")
+
+
+CHECKS = [check_fingers_share_the_width, check_resizes_the_pull_ups, check_resizes_the_output_stage,
+          check_found_by_nets_not_order,
           check_refuses_a_missing_pull_up, check_garbled_netlists_fail, check_refuses_bad_sizes,
           check_devices_of_the_circuits, check_rename, check_resizes_the_pass_nfets, check_resizes_the_input_inverters,
           check_refuses_a_missing_pass_nfet_or_inverter, check_refuses_a_device_in_two_groups,
@@ -270,7 +296,7 @@ def test_editor(check):
 @pytest.mark.parametrize("name", CELLS)
 def test_extracted_cells_have_every_device(name):
     """Each cell's extracted netlist from 'make lib' holds every pull-up, output, pass and input-inverter
-    device exactly once."""
+    device, and an edit gives each device the width asked for, over the fingers that it keeps."""
     path = ROOT / "build" / "extracted" / f"{name}.spice"
     if not path.is_file():
         pytest.fail(f"no {path}; run 'make lib' first")
@@ -280,14 +306,24 @@ def test_extracted_cells_have_every_device(name):
     sizes = {"input_nfet": edit.Size(1.5), "input_pfet": edit.Size(2.1)} if inverters else {}
     result = edit.edit(text, circuit, restore=edit.Size(0.84, 0.15, "pfet_01v8_hvt"),
                        nfet=edit.Size(1.0), pfet=edit.Size(0.55), pass_nfet=edit.Size(0.65), **sizes)
-    groups = (edit.restoring(circuit), edit.output_stage(circuit), edit.pass_nfets(circuit), inverters)
-    assert len(result.changed) == sum(len(group) for group in groups)
-    assert kept_apart_from(text, result.text, set(result.changed))
     passes = {"alduo__cplxor2_dd_1": 4, "alduo__fa_dd_1": 12, "alduo__fa_sd_1": 12}[name]
-    assert len(groups[2]) == passes and len(inverters) == (6 if name == "alduo__fa_sd_1" else 0)
-    widths = sorted(params(new)["w"] for old, new in result.changed.values() if old.split()[2] in ("A", "B", "CI"))
-    if inverters:
-        assert widths.count("1.5") == 3 and widths.count("2.1") == 3
+    assert len(edit.pass_nfets(circuit)) == passes and len(inverters) == (6 if name == "alduo__fa_sd_1" else 0)
+    assert kept_apart_from(text, result.text, set(result.changed))
+
+    # Whole width of each edited device, summed over the finger lines left in
+    netlist = edit.parse(text)
+    wanted = [(edit.restoring(circuit), {"p": 0.84}), (edit.output_stage(circuit), {"n": 1.0, "p": 0.55}),
+              (edit.pass_nfets(circuit), {"n": 0.65}), (inverters, {"n": 1.5, "p": 2.1})]
+    for devices, widths in wanted:
+        if not devices:
+            continue
+        for dev_name, lines in edit.locate(netlist, circuit, devices).items():
+            kept = [result.changed[line.name][1] for line in lines
+                    if not result.changed[line.name][1].startswith("*")]
+            total = sum(float(params(new)["w"]) for new in kept)
+            kind = "n" if circuit.device(dev_name).model.startswith("nfet") else "p"
+            assert total == pytest.approx(widths[kind], abs=1e-6), dev_name
+            assert all(float(params(new)["w"]) >= 0.42 - 1e-9 for new in kept), dev_name
 
 
 # PLANTED BUGS
@@ -305,6 +341,7 @@ PLANTED = {
     "pass_by_name.patch": [check_resizes_the_pass_nfets, check_pass_and_inverters_of_the_circuits],
     "inverter_any_drain.patch": [check_pass_and_inverters_of_the_circuits, check_resizes_the_input_inverters],
     "planned_twice.patch": [check_refuses_a_device_in_two_groups],
+    "finger_full_width.patch": [check_fingers_share_the_width],
     "pass_size_swapped.patch": [check_resizes_the_input_inverters],
 }
 
