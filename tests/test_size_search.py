@@ -260,6 +260,8 @@ def test_command_refuses_bad_requests(tmp_path, capsys):
                         (["size", "cplxor2_dd_1", "--jobs", "0"], "1 to 6"),
                         (["size", "cplxor2_dd_1", "--transition", "0.25"], "not one of"),
                         (["size", "cplxor2_dd_1", "--transition", "0.75"], "not one of"),
+                        (["size", "cplxor2_dd_1", "--heavy", "12"], "not one of"),
+                        (["size", "cplxor2_dd_1", "--ladder-top", "0.6"], "not one of"),
                         (["size", "cplxor2_dd_1", "--corners", "tt"], "neither"),
                         (["size", "cplxor2_dd_1", "--table", str(tmp_path / "none.toml")], "cannot be read"),
                         (["size", "cplxor2_dd_1", "--extracted", str(tmp_path)], "no extracted netlist"),
@@ -301,3 +303,28 @@ def test_a_garbled_run_fails(tmp_path, monkeypatch):
     assert not found.reused and found.instances == 1
     again = search.execute(single, runner.deck(single), "k3", tmp_path / "old", runner.init, trial.params)
     assert again.reused and again.skew_max_ps == found.skew_max_ps
+
+
+def test_drawable_widths():
+    # 1.165 um splits into no equal fingers on the 5 nm grid; 1.17 um does (two of 0.585 um)
+    assert search.drawable(1.165) == 1.17
+    assert search.drawable(1.17) == 1.17
+    assert search.drawable(0.84) == 0.84
+    with pytest.raises(search.SizeError):
+        search.drawable(2.7, widest=2.6)
+
+
+def test_a_report_is_replayed(tmp_path):
+    report = search.Report("alduo__cplxor2_dd_1", "cplxor2_dd", "tt and ss", base=0.42, chosen=1.47)
+    data = {**search.asdict(report), "command": "alduo size cplxor2_dd_1", "commit": "abc", "failure": None}
+    path = tmp_path / "cplxor2_dd_1.json"
+    path.write_text(search.json.dumps(data))
+    back = search.replayed(path)
+    assert back.chosen == 1.47 and back.base == 0.42
+    assert "abc" in back.notes[-1]
+    for broken in ("{", '{"cell": 1}', search.json.dumps({**data, "failure": "no width passes"})):
+        path.write_text(broken)
+        with pytest.raises(search.SizeError):
+            search.replayed(path)
+    with pytest.raises(search.SizeError):
+        search.replayed(tmp_path / "none.json")

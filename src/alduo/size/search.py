@@ -10,7 +10,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -543,7 +543,8 @@ class Study:
         """The lightest load at a point: its own Liberty's, else the least of those read."""
         return self.light.get(point.corner.name, min(self.light.values()))
 
-    def trial(self, width, transitions, point, seed=None, heavy=HEAVY_FF):
+    def trial(self, width, transitions, point, seed=None, heavy=None):
+        heavy = self.args.heavy if heavy is None else heavy
         if not isinstance(transitions, dict):
             transitions = {rail: transitions for rail in self.runner.circuit.inputs}
         return Trial(width, tuple(sorted(transitions.items())), self.light_at(point), heavy, point, seed)
@@ -618,7 +619,7 @@ class Study:
         figures = self.report.nominal[f"{transition:g}"][f"{base:g}"]
         self.say(f"base point {base:g} um: skew {_ps(figures['skew_ps'])} ps, restore {_ns(figures['restore_ns'])} ns "
                  f"at ss without mismatch, {transition:g} ns inputs, {self.light[BASE_CORNER]:.4g} and "
-                 f"{HEAVY_FF:g} fF")
+                 f"{self.args.heavy:g} fF")
         return base, transition
 
     # MARGIN
@@ -683,8 +684,12 @@ class Study:
     # LIMITS
     def max_transition(self, width, start):
         results = {p.corner.name: {} for p in self.locked}
-        for transition in [t for t in LADDER_NS if t >= start]:
+        ladder = [t for t in LADDER_NS if start <= t <= self.args.ladder_top]
+        done = set()
+        for transition in ladder:
             for point in self.locked:
+                if point.corner.name in done:
+                    continue
                 outcomes, cost = self.timed("max_transition", [self.trial(width, transition, point, seed)
                                                                for seed in SEEDS])
                 judged = {}
@@ -695,8 +700,16 @@ class Study:
                     pin: good for pin, (_, good) in judged.items()}
                 self.say(f"max_transition W {width:g} um, {transition:g} ns, {point.label}: "
                          + ", ".join(f"{pin} {good}" for pin, (_, good) in judged.items()) + f" of {SAMPLES}; {cost}")
-            if not any(ok for corner in results.values() for ok in corner[transition].values()):
+            # A corner where every input missed is not judged at slower edges
+            done |= {name for name, found in results.items()
+                     if transition in found and not any(found[transition].values())}
+            if len(done) == len(results):
                 break
+        top = ladder[-1] if ladder else start
+        if top < LADDER_NS[-1]:
+            line = f"max_transition was not sought above {top:g} ns (--ladder-top)"
+            self.say(line)
+            self.report.notes.append(line + ".")
         limits = {}
         for corner, found in results.items():
             per_pin = transition_limits(found, start)
@@ -713,7 +726,7 @@ class Study:
     def max_capacitance(self, width, transitions):
         point = self.ss
         results = {}
-        for load in LOADS_FF:
+        for load in [load for load in LOADS_FF if load <= self.args.heavy]:
             outcomes, cost = self.timed("max_capacitance", [self.trial(width, transitions, point, seed, heavy=load)
                                                             for seed in SEEDS])
             judged = {o: passes(outcomes, lambda x, o=o: x.bad_settle[o]) for o in self.runner.circuit.outputs}
@@ -740,6 +753,11 @@ class Study:
             self.report.notes.append(line + ".")
         else:
             self.reproduce()
+        if self.args.heavy != HEAVY_FF:
+            line = (f"the width search and the max_capacitance search use {self.args.heavy:g} fF as the heavy load "
+                    f"(--heavy), not {HEAVY_FF:g} fF")
+            self.say(line)
+            self.report.notes.append(line + ".")
         self.nominal(LEAST_UM, BASE_TRANSITION_NS)
         base, start = self.base()
         chosen = None
@@ -793,8 +811,24 @@ def _ns(value):
 
 
 # TABLE
+def drawable(width, widest=WIDEST_UM + 0.2):
+    """The least width from `width` up, on the 5 nm grid, that the recipes can split into equal fingers."""
+    from alduo.cells.common import fingers
+    from alduo.circuit import CircuitError
+    nm = round(width * 1000)
+    nm += -nm % 5
+    while nm <= round(widest * 1000):
+        try:
+            fingers([("p", nm / 1000)])
+            return nm / 1000
+        except CircuitError:
+            nm += 5
+    raise SizeError(f"no drawable pull-up width from {width:g} um to {widest:g} um")
+
+
 def family_entry(report, design, events, command, commit):
-    entry = {"model": design.model, "w": report.chosen, "l": design.l,
+    drawn = drawable(report.chosen)
+    entry = {"model": design.model, "w": drawn, "l": design.l,
              "stage": {"wn": design.stage[0], "wp": design.stage[1]}}
     if design.inputs is not None:
         entry["inputs"] = {"wn": design.inputs[0], "wp": design.inputs[1]}
@@ -802,6 +836,9 @@ def family_entry(report, design, events, command, commit):
                   "margin_w": round(report.chosen - report.base, 6),
                   "transition_ns": report.transition, "corners": report.corners,
                   "source": f"{command} at commit {commit}"})
+    if drawn != report.chosen:
+        report.notes.append(f"the width search chose {report.chosen:g} um, which the recipes cannot split into "
+                            f"equal fingers on the grid; the table gives the next drawable width, {drawn:g} um")
     entry["notes"] = list(report.notes) + [
         f"max_capacitance was found at ss with the ss max_transition inputs and is given for every corner; "
         f"min_capacitance is each corner's least dual-rail input capacitance in the Liberty."]
@@ -913,6 +950,13 @@ def add_arguments(parser):
                         help="fail a margin step without mismatch decks where the instance without mismatch misses at ss")
     parser.add_argument("--transition", type=float, default=None,
                         help="start the width search at this input transition (ns), one of the lowered ones")
+    parser.add_argument("--heavy", type=float, default=HEAVY_FF,
+                        help="the heavy load of the width search (fF), one of the max_capacitance steps; "
+                             "max_capacitance is not sought above it")
+    parser.add_argument("--ladder-top", type=float, default=LADDER_NS[-1],
+                        help="the slowest input transition (ns) at which max_transition is sought")
+    parser.add_argument("--from-json", default=None,
+                        help="write the table from a finished study's JSON report instead of running it")
     parser.add_argument("--skip-reproduction", action="store_true",
                         help="leave out the least-size reproduction, which holds only for the earlier drawing")
     parser.add_argument("--table", default="sizing/restore.toml")
@@ -924,11 +968,30 @@ def add_arguments(parser):
     parser.add_argument("--work", default="build/sizing", help="run folders, results and plots")
 
 
+def replayed(path):
+    """A finished study's report, read back from its JSON, so that the table is written without a rerun."""
+    try:
+        data = json.loads(Path(path).read_text())
+        known = {f.name for f in fields(Report)}
+        report = Report(**{k: v for k, v in data.items() if k in known})
+    except (OSError, ValueError, TypeError) as error:
+        raise SizeError(f"--from-json {path}: {error}") from None
+    if data.get("failure"):
+        raise SizeError(f"--from-json {path}: that study failed ({data['failure']})")
+    report.notes.append(f"written from the report of an earlier run ({data.get('command')} at commit "
+                        f"{data.get('commit')})")
+    return report
+
+
 def run(args, argv, out=sys.stdout):
     started = time.monotonic()
     try:
         if not 1 <= args.jobs <= MAX_JOBS:
             raise SizeError(f"--jobs {args.jobs}: the machine allows 1 to {MAX_JOBS} ngspice runs at once")
+        if args.ladder_top not in LADDER_NS:
+            raise SizeError(f"--ladder-top {args.ladder_top:g} is not one of {', '.join(f'{t:g}' for t in LADDER_NS)} ns")
+        if args.heavy not in LOADS_FF:
+            raise SizeError(f"--heavy {args.heavy:g} is not one of {', '.join(f'{x:g}' for x in LOADS_FF)} fF")
         if args.transition is not None and args.transition not in (BASE_TRANSITION_NS,) + LOWERED_NS:
             raise SizeError(f"--transition {args.transition:g} is not one of "
                             f"{', '.join(f'{t:g}' for t in (BASE_TRANSITION_NS,) + LOWERED_NS)} ns")
@@ -941,7 +1004,7 @@ def run(args, argv, out=sys.stdout):
         return 1
     failure = None
     try:
-        report = trial.run()
+        report = replayed(args.from_json) if args.from_json else trial.run()
     except (SizeError, BenchError, decks.DeckError, study.StudyError) as error:
         report, failure = trial.report, str(error)
 
