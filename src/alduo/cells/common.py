@@ -8,13 +8,14 @@ STAGE_L = 0.15
 
 # A wider device is split into fingers, so that the gate contacts keep the rows between the bands
 # that today's cells use. These are the widest fingers drawn before the sizing study (nm).
-FINGER_MOST = {"n": 650, "p": 1000}
+FINGER_MOST = {"n": 650, "p": 1680}
+PULL_UP_MOST = {"n": 650, "p": 1000}    # a wider single pull-up leaves no row for its gate contact
 
 GAP = 3     # columns between the last contact of one diffusion and the first of the next
 
 
 # DEVICES
-def fingers(widths):
+def fingers(widths, most=None):
     """The least finger count that splits every (kind, width um) on the grid within FINGER_MOST.
 
     Devices split together share their finger count, so an nfet and a pfet can share their poly.
@@ -23,7 +24,7 @@ def fingers(widths):
     totals = [(kind, tech.exact_nm(width)) for kind, width in widths]
     for count in range(1, 9):
         split = [total // count for _, total in totals]
-        if all(total % (count * tech.GRID) == 0 and tech.MIN_W <= part <= FINGER_MOST[kind]
+        if all(total % (count * tech.GRID) == 0 and tech.MIN_W <= part <= (most or FINGER_MOST)[kind]
                for (kind, total), part in zip(totals, split)):
             return count, [tech.um(part) for part in split]
     described = ", ".join(f"{kind}fet {width} um" for kind, width in widths)
@@ -34,7 +35,7 @@ def fingers(widths):
 
 def restore_pair(circuit, prefix, node, node_n, sizes):
     """Cross-coupled restoring pfets on a complementary pair of pass nodes."""
-    count, (width,) = fingers([("p", sizes["w"])])
+    count, (width,) = fingers([("p", sizes["w"])], PULL_UP_MOST)
     for suffix, drain, gate in (("1", node, node_n), ("2", node_n, node)):
         circuit.add(f"{prefix}{suffix}", sizes["model"], width, sizes["l"], d=drain, g=gate, s="VPWR",
                     fingers=count)

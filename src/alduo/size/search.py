@@ -813,13 +813,13 @@ def _ns(value):
 # TABLE
 def drawable(width, widest=WIDEST_UM + 0.2):
     """The least width from `width` up, on the 5 nm grid, that the recipes can split into equal fingers."""
-    from alduo.cells.common import fingers
+    from alduo.cells.common import PULL_UP_MOST, fingers
     from alduo.circuit import CircuitError
     nm = round(width * 1000)
     nm += -nm % 5
     while nm <= round(widest * 1000):
         try:
-            fingers([("p", nm / 1000)])
+            fingers([("p", nm / 1000)], PULL_UP_MOST)
             return nm / 1000
         except CircuitError:
             nm += 5
