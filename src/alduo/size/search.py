@@ -896,6 +896,7 @@ def add_arguments(parser):
 
 def run(args, argv, out=sys.stdout):
     started = time.monotonic()
+    commit = commit_of(cells.ROOT)
     try:
         if not 1 <= args.jobs <= MAX_JOBS:
             raise SizeError(f"--jobs {args.jobs}: the machine allows 1 to {MAX_JOBS} ngspice runs at once")
@@ -914,7 +915,6 @@ def run(args, argv, out=sys.stdout):
 
     work = Path(args.work)
     command = " ".join(["alduo size"] + [shlex.quote(a) for a in argv])
-    commit = commit_of(cells.ROOT)
     report.cpu_s["total"] = sum(v for k, v in report.cpu_s.items())
     wall = time.monotonic() - started
     record = asdict(report)
