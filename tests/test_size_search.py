@@ -1,12 +1,9 @@
 import argparse
 import importlib.util
 import io
-import math
 import shutil
 import subprocess
-import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 
