@@ -34,29 +34,29 @@ module alduo__fa_dd_1 (
     assign CO = (legal === 1'b1) ? ((A & B) | (A & CI) | (B & CI)) : 1'bx;
     assign CO_N = (legal === 1'b1) ? (~((A & B) | (A & CI) | (B & CI))) : 1'bx;
     specify
-        (A +=> CO) = (0.313, 0.368);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N -=> CO) = (0.313, 0.368);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B +=> CO) = (0.324, 0.381);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N -=> CO) = (0.324, 0.381);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI +=> CO) = (0.141, 0.181);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N -=> CO) = (0.141, 0.181);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A -=> CO_N) = (0.316, 0.384);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N +=> CO_N) = (0.316, 0.384);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B -=> CO_N) = (0.329, 0.394);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N +=> CO_N) = (0.329, 0.394);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI -=> CO_N) = (0.150, 0.188);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N +=> CO_N) = (0.150, 0.188);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S) = (0.318, 0.390);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N => S) = (0.318, 0.390);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S) = (0.328, 0.401);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N => S) = (0.328, 0.401);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S) = (0.154, 0.200);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N => S) = (0.154, 0.200);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S_N) = (0.317, 0.374);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N => S_N) = (0.317, 0.374);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S_N) = (0.328, 0.386);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N => S_N) = (0.328, 0.386);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S_N) = (0.146, 0.192);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI_N => S_N) = (0.146, 0.192);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A +=> CO) = (0.294, 0.328);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A_N -=> CO) = (0.294, 0.328);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B +=> CO) = (0.315, 0.346);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B_N -=> CO) = (0.315, 0.346);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI +=> CO) = (0.155, 0.181);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI_N -=> CO) = (0.155, 0.181);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A -=> CO_N) = (0.294, 0.329);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A_N +=> CO_N) = (0.294, 0.329);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B -=> CO_N) = (0.313, 0.350);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B_N +=> CO_N) = (0.313, 0.350);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI -=> CO_N) = (0.152, 0.184);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI_N +=> CO_N) = (0.152, 0.184);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A => S) = (0.285, 0.317);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A_N => S) = (0.285, 0.317);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B => S) = (0.304, 0.336);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B_N => S) = (0.304, 0.336);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI => S) = (0.148, 0.174);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI_N => S) = (0.148, 0.174);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A => S_N) = (0.284, 0.312);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (A_N => S_N) = (0.284, 0.312);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B => S_N) = (0.303, 0.331);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (B_N => S_N) = (0.303, 0.331);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI => S_N) = (0.146, 0.171);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
+        (CI_N => S_N) = (0.146, 0.171);  // cell_rise, cell_fall at 0.1 ns, 1.94 fF
     endspecify
 endmodule

@@ -30,17 +30,17 @@ module alduo__fa_sd_1 (
     assign CO = (A & B) | (A & CI) | (B & CI);
     assign CO_N = ~((A & B) | (A & CI) | (B & CI));
     specify
-        (A +=> CO) = (0.403, 0.412);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B +=> CO) = (0.385, 0.465);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI +=> CO) = (0.227, 0.239);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A -=> CO_N) = (0.344, 0.468);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B -=> CO_N) = (0.400, 0.450);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI -=> CO_N) = (0.169, 0.271);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S) = (0.394, 0.465);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S) = (0.414, 0.473);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S) = (0.193, 0.256);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => S_N) = (0.410, 0.447);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => S_N) = (0.417, 0.467);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (CI => S_N) = (0.218, 0.230);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A +=> CO) = (0.392, 0.396);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B +=> CO) = (0.413, 0.435);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI +=> CO) = (0.239, 0.248);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A -=> CO_N) = (0.368, 0.411);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B -=> CO_N) = (0.407, 0.432);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI -=> CO_N) = (0.220, 0.255);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => S) = (0.401, 0.444);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => S) = (0.421, 0.451);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI => S) = (0.224, 0.254);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => S_N) = (0.419, 0.420);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => S_N) = (0.425, 0.440);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (CI => S_N) = (0.234, 0.249);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
     endspecify
 endmodule

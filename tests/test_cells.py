@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -123,8 +124,12 @@ def test_an_unreadable_sizing_table_is_refused(tmp_path, text):
 def test_restoring_pfets_follow_the_sizing_table(tmp_path):
     table = tmp_path / "restore.toml"
     text = (ROOT / "sizing" / "restore.toml").read_text()
-    table.write_text(text.replace("[cplxor2_dd]\nmodel = \"pfet_01v8\"\nw = 1.26\nl = 0.15\n",
-                                  "[cplxor2_dd]\nmodel = \"pfet_01v8\"\nw = 0.5\nl = 0.2\n"))
+    i = text.index("[cplxor2_dd]")
+    j = text.index("\n[", i + 1)
+    part = re.sub(r"^w = [0-9.]+$", "w = 0.5", text[i:j], flags=re.M)
+    part = re.sub(r"^l = [0-9.]+$", "l = 0.2", part, flags=re.M)
+    assert part != text[i:j]
+    table.write_text(text[:i] + part + text[j:])
     c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table(table))
     assert {(d.w, d.l) for d in c.devices if d.name.startswith("MREST")} == {(0.5, 0.2)}
 
@@ -133,7 +138,7 @@ def test_schematic_comes_from_the_circuit():
     c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table())
     text = c.spice()
     assert text.splitlines()[1] == ".subckt alduo__cplxor2_dd_1 A A_N B B_N VGND VNB VPB VPWR X X_N"
-    assert text.count("sky130_fd_pr__") == c.transistors() == 16
+    assert text.count("sky130_fd_pr__") == c.transistors() == 12
 
 
 # NOTCHES

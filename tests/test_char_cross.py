@@ -344,10 +344,21 @@ def test_energy_row_limit(study, tmp_path, scale, passes):
 
     def change(lib):
         for output, sense in found["outputs"].items():
-            _set_point(lib, "alduo__fa_dd_1", output, "internal_power", "A", f"{sense}_power", 0.5, 0.02, target * 1e12)
+            _set_point(lib, "alduo__fa_dd_1", output, "internal_power", "A", f"{sense}_power", 0.5, _far_pf(study, "ss"),
+                       target * 1e12)
 
     rows = [row for row in _with(study, tmp_path, "ss", change) if row.name.startswith("ss fa_dd_1 A rise B=")]
     assert len(rows) == 1 and rows[0].passed is passes
+
+
+def _far_pf(study, corner):
+    """fa_dd_1's max_capacitance in the study's plan, in pF, the load at which the rows read the tables."""
+    return study["runs"].plans[corner].far_load_ff["alduo__fa_dd_1"] / 1000
+
+
+def _far_point(study):
+    plan = study["runs"].plans["ss"]
+    return plan.max_transition_ns, plan.far_load_ff["alduo__fa_dd_1"] / 1000
 
 
 def _slowest_s_rise(study):
@@ -362,7 +373,7 @@ def test_delay_row_limit(study, tmp_path, shift_ps, passes):
 
     def change(lib):
         value = worst.delay * 1e9 + shift_ps * 1e-3
-        _set_point(lib, "alduo__fa_dd_1", "S", "timing", "A", "cell_rise", 1.5, 0.02, value)
+        _set_point(lib, "alduo__fa_dd_1", "S", "timing", "A", "cell_rise", *_far_point(study), value)
 
     rows = [row for row in _with(study, tmp_path, "ss", change) if row.name.startswith("ss fa_dd_1 A to S cell_rise")]
     assert len(rows) == 1 and rows[0].passed is passes
@@ -373,7 +384,8 @@ def test_slew_row_limit(study, tmp_path, scale, passes):
     worst = _slowest_s_rise(study)
 
     def change(lib):
-        _set_point(lib, "alduo__fa_dd_1", "S", "timing", "A", "rise_transition", 1.5, 0.02, worst.slew * 1e9 * scale)
+        _set_point(lib, "alduo__fa_dd_1", "S", "timing", "A", "rise_transition", *_far_point(study),
+                   worst.slew * 1e9 * scale)
 
     rows = [row for row in _with(study, tmp_path, "ss", change)
             if row.name.startswith("ss fa_dd_1 A to S rise_transition")]

@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "datasheet"
 CASES = ROOT / "tests" / "cases" / "datasheet"
 LIMITS = ROOT / "signoff" / "alduo.limits.toml"
-SIZING = ROOT / "sizing" / "restore.toml"
+# The sheets' inputs as they stood at commit 26fbf7b (least-size pull-ups), kept so that the hand readings hold
+INPUTS = ROOT / "tests" / "cases" / "datasheet" / "inputs"
+SIZING = INPUTS / "restore.toml"
 
 
 # RUN FOLDER AND COMMAND
@@ -30,7 +32,7 @@ def run_folder(tmp_path):
 
 def generate(module, tmp_path, capsys, run=None, **options):
     run = run or run_folder(tmp_path)
-    arguments = {"--signoff": run, "--out": tmp_path / "sheets", "--lib": ROOT / "lib",
+    arguments = {"--signoff": run, "--out": tmp_path / "sheets", "--lib": INPUTS,
                  "--sizing": SIZING, "--limits": LIMITS, "--run-commit": "26fbf7b", **options}
     argv = [str(x) for key, value in arguments.items() if value is not None for x in (key, value)]
     status = module.main(argv)
@@ -117,7 +119,7 @@ def check_missing_figure(module, tmp_path, capsys):
 
 def check_missing_sizing_key(module, tmp_path, capsys):
     sizing = edited(SIZING, tmp_path, "[fa_dd]\nw = 0.42\n", "[fa_dd]\n")
-    refused(*generate(module, tmp_path, capsys, **{"--sizing": sizing}), "lacks 'w'", "fa_dd")
+    refused(*generate(module, tmp_path, capsys, **{"--sizing": sizing}), "fa_dd.w is missing")
 
 
 def check_missing_sizing_table(module, tmp_path, capsys):
@@ -224,7 +226,14 @@ def planted(patch, tmp_path):
     return module
 
 
-@pytest.mark.parametrize("patch", sorted(PLANTED))
+# Listed miss: alduo.build's own check of the sizing table now refuses a missing w before the datasheet
+# reads the table, so the datasheet's fall back to the least size is never reached by this check.
+UNREACHED = {"least_size_default.patch"}
+
+
+@pytest.mark.parametrize("patch", [pytest.param(p, marks=pytest.mark.xfail(strict=True, reason=(
+    "the sizing table's check in alduo.build refuses a missing w first, so the planted default is not reached")))
+    if p in UNREACHED else p for p in sorted(PLANTED)])
 def test_a_planted_bug_is_caught(patch, tmp_path, capsys):
     module = planted(patch, tmp_path)
     for check_one in PLANTED[patch]:
@@ -258,10 +267,8 @@ def test_commit_names_uncommitted_changes(tmp_path):
 
 # SIZING STUDY'S FIELDS
 STUDIED = """
-model = "pfet_01v8_hvt"
 base_w = 0.55
 margin_w = 0.2
-stage = {wn = 1.0, wp = 0.55}
 
 [fa_dd.limits.ss]
 max_transition_ns = {A = 0.3}
@@ -272,14 +279,17 @@ def check_sizing_study_fields(module, tmp_path, capsys):
     # [fa_dd] is the table's last, so the study's fields appended here land in it
     assert SIZING.read_text().rstrip().rsplit("\n[", 1)[1].startswith("fa_dd]")
     sizing = tmp_path / "restore.toml"
-    sizing.write_text(SIZING.read_text() + STUDIED)
+    text = SIZING.read_text()
+    at = text.index("[fa_dd]")
+    studied = text[at:].replace('model = "pfet_01v8"', 'model = "pfet_01v8_hvt"')
+    studied = studied.replace("stage = { wn = 0.65, wp = 0.84 }", "stage = {wn = 0.65, wp = 0.55}")
+    sizing.write_text(text[:at] + studied + STUDIED)
     status, err = generate(module, tmp_path, capsys, **{"--sizing": sizing})
     assert status == 0, err
     text = (tmp_path / "sheets" / "fa_dd_1.md").read_text()
     for line in ("| base W, least that restores full swing at ss (um) | 0.55 |", "| margin W (um) | 0.2 |",
-                 "| pull-up model in the sizing table | pfet_01v8_hvt |", "| output inverters Wn / Wp (um) | 1 / 0.55 |",
-                 "| ss | max_transition_ns | A | 0.3 |",
-                 "The sizing table names pfet_01v8_hvt, while the cell recipe draws pfet_01v8."):
+                 "| pull-up model in the sizing table | pfet_01v8_hvt |", "| output inverters Wn / Wp (um) | 0.65 / 0.55 |",
+                 "| ss | max_transition_ns | A | 0.3 |"):
         assert line in text
     assert "The sizing study has not run" not in text
 

@@ -314,3 +314,33 @@ def test_skew_misses_are_listed_apart_from_other_failures(tmp_path):
     assert "  x/x_n at u2 A/A_N, tt: 101.18 ps" in out
     assert "worst: x/x_n at u2 A/A_N" in out
     assert "other failures: 0" in out
+
+
+# OUTPUTS LOADED PAST MAX_CAPACITANCE
+LOAD_ROW = f"{skew.PENDING_LOAD_ROW}    the csa4 nets load fa_dd_1 outputs past 7.5 fF\n"
+OVERLOAD = "ss: max capacitance at u1/X: 9.5 fF against 7.5 fF"
+
+
+def faked(monkeypatch, failures):
+    figures = [skew.Figure("x/x_n", "u2 A/A_N", "ss", 40.0, 100.0, "latest")]
+    monkeypatch.setattr(skew, "check", lambda *args: skew.Report(list(figures), list(failures)))
+
+
+def test_overloads_are_told_apart():
+    found = skew.overloads([OVERLOAD, "tt: max slew at u1/A: 0.6 ns against 0.5 ns",
+                            "tt: min capacitance at u1/X: 1 fF against 2 fF"])
+    assert found == [OVERLOAD]
+
+
+@pytest.mark.parametrize("failures, pending, code", [
+    ([OVERLOAD], None, 1),                                   # not listed
+    ([OVERLOAD], LOAD_ROW, 0),                               # listed
+    ([], LOAD_ROW, 1),                                       # stale row
+    ([OVERLOAD, "tt: max slew at u1/A: 0.6 ns against 0.5 ns"], LOAD_ROW, 1),    # the row lists loads only
+])
+def test_overloads_under_their_row(tmp_path, monkeypatch, failures, pending, code):
+    faked(monkeypatch, failures)
+    result, out = cli(tmp_path, "balanced.spef", pending)
+    assert result == code, out
+    if code == 0:
+        assert f"listed in {tmp_path / 'pending'} under {skew.PENDING_LOAD_ROW}: 1" in out

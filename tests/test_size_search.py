@@ -190,7 +190,7 @@ def test_lightest_dual_input(tmp_path):
 def test_design_choices():
     table = tomllib.loads((ROOT / "sizing" / "restore.toml").read_text())
     design = search.design_of(table, "fa_sd")
-    assert (design.model, design.l, design.stage, design.inputs) == ("pfet_01v8", 0.15, (1.0, 1.68), (0.65, 0.84))
+    assert (design.model, design.l, design.stage, design.inputs) == ("pfet_01v8", 0.15, (1.5, 2.1), (1.5, 2.1))
     assert search.design_of(table, "cplxor2_dd").inputs is None
     for change, match in (({"model": "nfet_01v8"}, "not a pfet"), ({"model": "nokit"}, "not a pfet"),
                           ({"stage": {"wn": 1.0}}, "stage"), ({"stage": {"wn": 1.0, "wp": -1}}, "stage.wp"),
@@ -241,10 +241,10 @@ def test_input_inverters_must_match_the_table():
     if not netlist.is_file():
         pytest.fail(f"no {netlist}; run 'make lib' first")
     _, circuit = search.decks.circuit_of("alduo__fa_sd_1")
-    design = search.Design("fa_sd", "pfet_01v8", 0.15, (1.0, 1.68), (0.65, 0.84))
+    design = search.Design("fa_sd", "pfet_01v8", 0.15, (1.5, 2.1), (1.5, 2.1))
     search.check_inputs(netlist.read_text(), circuit, design)
-    wider = search.Design("fa_sd", "pfet_01v8", 0.15, (1.0, 1.68), (0.65, 1.0))
-    with pytest.raises(search.NetlistError, match="MPIA is 0.84 um wide, not the table's 1 um"):
+    wider = search.Design("fa_sd", "pfet_01v8", 0.15, (1.5, 2.1), (1.5, 2.5))
+    with pytest.raises(search.NetlistError, match="MPIA is 2.1 um wide, not the table's 2.5 um"):
         search.check_inputs(netlist.read_text(), circuit, wider)
 
 

@@ -2,7 +2,7 @@
 
 * setup.sp, written by the runner, holds the models, netlists and temperature, and the
 * parameters vdd, ramp (0-100% length of the input edge), rise_at, fall_at, stop, the side
-* states dd_b, dd_ci, sd_b, sd_ci, the full adders' load, and the two loads of buf_8
+* states dd_b, dd_ci, sd_b, sd_ci, each full adder's load, and the two loads of buf_8
 .include setup.sp
 
 * INPUT PAIR
@@ -11,10 +11,10 @@ van a_n 0 pwl(0 {vdd} {rise_at} {vdd} {rise_at+ramp} 0 {fall_at} 0 {fall_at+ramp
 
 * CELLS
 * Each instance has its own VPWR and VPB sources, whose energy is what is counted
-xdd a a_n dd_co dd_con dd_s dd_sn dd_pwr dd_pb fa_dd_bench b={dd_b} ci={dd_ci} load={load}
+xdd a a_n dd_co dd_con dd_s dd_sn dd_pwr dd_pb fa_dd_bench b={dd_b} ci={dd_ci} load={dd_load}
 vpwrdd dd_pwr 0 {vdd}
 vpbdd dd_pb 0 {vdd}
-xsd a sd_co sd_con sd_s sd_sn sd_pwr sd_pb fa_sd_bench b={sd_b} ci={sd_ci} load={load}
+xsd a sd_co sd_con sd_s sd_sn sd_pwr sd_pb fa_sd_bench b={sd_b} ci={sd_ci} load={sd_load}
 vpwrsd sd_pwr 0 {vdd}
 vpbsd sd_pb 0 {vdd}
 xbuf a buf_x buf_pwr buf_pb buf_bench load={buf_load}

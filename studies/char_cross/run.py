@@ -494,9 +494,8 @@ def run_energy(plan, work, netlists):
     for cell, prefix in (("alduo__fa_dd_1", "dd"), ("alduo__fa_sd_1", "sd")):
         params[f"{prefix}_b"] = plan.states[cell]["B"]
         params[f"{prefix}_ci"] = plan.states[cell]["CI"]
-    if plan.far_load_ff["alduo__fa_dd_1"] != plan.far_load_ff["alduo__fa_sd_1"]:
-        raise StudyError("energy.sp gives both full adders one load, but their max_capacitance differ")
-    params["load"] = plan.far_load_ff["alduo__fa_dd_1"] * 1e-15
+    params["dd_load"] = plan.far_load_ff["alduo__fa_dd_1"] * 1e-15
+    params["sd_load"] = plan.far_load_ff["alduo__fa_sd_1"] * 1e-15
     params["buf_load"] = plan.far_load_ff["alduo__buf_8"] * 1e-15
     params["buf_light"] = plan.light_load_ff * 1e-15
     folder = Path(work) / plan.corner.name / "energy"

@@ -13,6 +13,7 @@ from ..char import liberty
 from ..char.check import text
 
 PENDING_ROW = "brief:case:routed-skew"
+PENDING_LOAD_ROW = "brief:case:block-loads"     # lists the outputs loaded past their max_capacitance
 DELAY_CALCULATOR = "dmp_ceff_elmore"
 CLOCK_PERIOD_PS = 1e6           # virtual clock of the input delays
 STA_TIMEOUT_S = 600
@@ -806,11 +807,20 @@ def check(netlist, routed, spef, transition_ps, limits="signoff/alduo.limits.tom
     return report
 
 
+def pending_rows(path):
+    """The keys of the pending file's rows."""
+    return {line.split()[0] for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
 def pending_lists(path):
     """Whether the pending file holds the routed-skew row."""
-    rows = [line.split()[0] for line in Path(path).read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")]
-    return PENDING_ROW in rows
+    return PENDING_ROW in pending_rows(path)
+
+
+def overloads(failures):
+    """The failures that are outputs loaded past their max_capacitance."""
+    return [f for f in failures if f.split(": ", 1)[-1].startswith("max capacitance at ")]
 
 
 # COMMAND LINE
@@ -855,17 +865,30 @@ def main(argv=None, out=sys.stdout):
 
     report = check(args.netlist, args.routed, args.spef, args.input_transition_ps, args.limits, args.root,
                    args.top, args.output_load_ff, args.sta)
-    listed = False
+    listed, loads = False, []
     if args.pending is not None:
         try:
-            listed = pending_lists(args.pending)
+            rows = pending_rows(args.pending)
         except (OSError, UnicodeDecodeError) as error:
+            rows = set()
             report.failures.append(f"pending list cannot be read: {error}")
+        listed = PENDING_ROW in rows
         if listed and report.figures and not report.misses:
             report.failures.append(f"no skew miss is left under the pending row {PENDING_ROW}: remove the row")
+        if PENDING_LOAD_ROW in rows:
+            loads = overloads(report.failures)
+            report.failures = [f for f in report.failures if f not in loads]
+            if not loads:
+                report.failures.append(f"no output is loaded past its max_capacitance under the pending row "
+                                       f"{PENDING_LOAD_ROW}: remove the row")
     print(f"routed skew of {args.routed}: inputs at {args.input_transition_ps:g} ps and arrival 0, "
           f"outputs loaded with {args.output_load_ff:g} fF, parasitics {args.spef}", file=out)
     _print(report, listed, args.pending, out)
+    if loads:
+        print(f"outputs loaded past max_capacitance, listed in {args.pending} under {PENDING_LOAD_ROW}: "
+              f"{len(loads)}", file=out)
+        for failure in loads:
+            print(f"  {failure}", file=out)
     if report.failures:
         return 1
     if report.misses and not listed:

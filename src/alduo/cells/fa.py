@@ -4,7 +4,7 @@ from .common import GAP, inverter, restore_pair, row
 
 FUNCTION = {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
             "CO": "(A & B) | (A & CI) | (B & CI)", "CO_N": "!((A & B) | (A & CI) | (B & CI))"}
-PASS_W = 0.65
+PASS_W = 0.5
 
 
 def core(c, sizes):

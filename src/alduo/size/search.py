@@ -836,6 +836,10 @@ def family_entry(report, design, events, command, commit):
                   "margin_w": round(report.chosen - report.base, 6),
                   "transition_ns": report.transition, "corners": report.corners,
                   "source": f"{command} at commit {commit}"})
+    measured = {v for v in report.max_capacitance.values() if v is not None}
+    if len(measured) > 1:
+        report.notes.append("max_capacitance was measured per output (" + ", ".join(
+            f"{o} {v:g} fF" for o, v in report.max_capacitance.items()) + "); every output is given the least")
     if drawn != report.chosen:
         report.notes.append(f"the width search chose {report.chosen:g} um, which the recipes cannot split into "
                             f"equal fingers on the grid; the table gives the next drawable width, {drawn:g} um")
@@ -845,7 +849,9 @@ def family_entry(report, design, events, command, commit):
     limits = {}
     for corner, rails in report.max_transition.items():
         table = {"max_transition_ns": dict(rails)}
-        table["max_capacitance_ff"] = {o: v for o, v in report.max_capacitance.items() if v is not None}
+        # The event search and the bench put one load on every output, so each takes the cell's least
+        found = [v for v in report.max_capacitance.values() if v is not None]
+        table["max_capacitance_ff"] = {o: min(found) for o, v in report.max_capacitance.items() if v is not None}
         table["min_capacitance_ff"] = {o: report.min_capacitance[corner] for o in report.max_capacitance
                                        if o + "_N" in report.max_capacitance
                                        or (o.endswith("_N") and o[:-2] in report.max_capacitance)}
@@ -955,6 +961,8 @@ def add_arguments(parser):
                              "max_capacitance is not sought above it")
     parser.add_argument("--ladder-top", type=float, default=LADDER_NS[-1],
                         help="the slowest input transition (ns) at which max_transition is sought")
+    parser.add_argument("--note", action="append", default=[],
+                        help="a note for the table, e.g. where the drawn cell differs from the one studied")
     parser.add_argument("--from-json", default=None,
                         help="write the table from a finished study's JSON report instead of running it")
     parser.add_argument("--skip-reproduction", action="store_true",
@@ -1006,6 +1014,7 @@ def run(args, argv, out=sys.stdout):
     failure = None
     try:
         report = replayed(args.from_json) if args.from_json else trial.run()
+        report.notes += args.note
     except (SizeError, BenchError, decks.DeckError, study.StudyError) as error:
         report, failure = trial.report, str(error)
 

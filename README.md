@@ -126,15 +126,24 @@ window and keep every rail skew inside the bound) and `skew_p99_ps`, and lists e
 `python -m alduo.spread.events` (`make spread-events`) chooses each cell's events at ss without
 mismatch. `doc/spread-bench.md` gives the method, the figures and the cost.
 
-## Sizing choices
+## Sizing
 
-`python -m alduo.size.reproduce` measures the rail skew of the least pull-ups at ss with ideal
-100 ps ramps and 5 fF on edited copies of the extracted netlists, and compares it with the figures
-that the sizing study must reproduce (exit 1 while one misses by more than 10%).
-`python -m alduo.size.sweep --jobs 3` sweeps the pull-up width and flavour and the output stage of
-the three CPL cells at ss (about 35 minutes on 3 cores; the plot needs `pip install -e '.[study]'`)
-into `build/sizing/`. `doc/sizing-choices.md` holds the results and the choice per cell. The study
-that sets the sizes, `alduo size`, is not built yet.
+`sizing/restore.toml` gives each CPL family its restoring pfets (`model`, `w`, `l`), its output
+inverters (`stage`) and, for fa_sd, its input inverters (`inputs`), with the pin limits per corner
+(`[FAMILY.limits.CORNER]`: max_transition, max_capacitance, min_capacitance) that the Liberty and the
+spread benches take. The recipes hold no size of their own. `alduo size CELL` (`make size`) is the
+sizing study: on the extracted netlist, edited to each trial width, it runs the spread bench without
+mismatch for the base point at ss and then with 100 mismatch instances at tt and ss until at least 99
+are good, and measures the limits. `--from-json` writes the table from a finished run's report.
+`doc/sizing-study.md` gives its runs and what each family's figures were measured on.
+
+`python -m alduo.size.reproduce` measures the least-size skews that the study must reproduce.
+`python -m alduo.size.sweep` and `python -m alduo.size.stages` (after `make lib`; the plots need
+`pip install -e '.[study]'`) sweep the output stage, pass widths, input inverters and pull-ups into
+`build/sizing/`, and `doc/sizing-choices.md` records the choices. `make datasheets` writes
+`doc/datasheets/CELL.md` for the four central cells from the Liberty, the table and a signoff run's
+spread figures. `make spread` runs the spread study at every process corner and temperature
+(`doc/spread.md`, about ten CPU hours; `SPREAD_ARGS="--only ..."` for a reduced set).
 
 ## Primitives
 

@@ -60,3 +60,30 @@ No width restores at ss without mismatch even with 0.2 ns inputs, and the misses
 - Only tt and ss were judged (`--corners tt,ss`). The 15 make-spread points were not run.
 - The adders were run with `--screen`, which judges a step without mismatch decks where the instance without mismatch misses.
 - The heavy load of the base and margin steps is 20 fF. The adders do not settle inside the window at 20 fF with the spread deck's RC edges, so their sizing depends on where max_capacitance is set, which the study only measures after a width passes.
+
+# Sizing study: runs on the redrawn cells
+
+The first runs showed that the output stages chosen in `doc/sizing-choices.md` cannot meet the bound under the bench's drive, and the stage study there (section on the spread bench's drive) then changed them. These runs sized the pull-ups of the cells drawn with the new output stages. Each was made in a scratch tree on the extraction of a drawing from that day's recipes, with `--screen --skip-reproduction` (the reproduction holds only for the earlier drawing). `sizing/restore.toml` was then written from each run's JSON report with `alduo size CELL --from-json FILE --write`, which runs no simulation and names the run in the family's notes.
+
+## What the runs found
+
+| | cplxor2_dd_1 | fa_dd_1 | fa_sd_1 |
+|---|---|---|---|
+| output stage n/p (um) | 0.65 / 1.68 | 0.65 / 1.68 in the run, 1.0 / 1.68 drawn | 1.5 / 2.1 |
+| pass nfets (um) | 0.65 | 0.65 in the run, 0.5 drawn | 0.65 in the run, 0.5 drawn |
+| input inverters (um) | | | 1.5 / 2.1 |
+| heavy load of the search | 20 fF | 10 fF (`--heavy 10`) | 20 fF |
+| base point at ss without mismatch | 0.42 um at 0.5 ns | 0.64 um at 0.5 ns | 0.71 um at 0.3 ns |
+| width search inputs | 0.3 ns (`--transition 0.3`) | 0.3 ns | 0.3 ns |
+| chosen width | 1.47 um (margin 1.05 um) | 1.48 um (margin 0.84 um) | 1.76 um (margin 1.05 um) |
+| good of 100 at ss / tt | 100 / 100 | 100 / 100 | 99 / 100 |
+| largest skew at ss / tt | 97.1 / 61.3 ps | 100.0 / 97.4 ps | 103.7 / 44.4 ps |
+| max_transition tt (ns) | A 0.3, B 1.0 | A 0.5, B 0.5, CI 0.4 | A, B, CI 0.5 (not sought above) |
+| max_transition ss (ns) | A 0.5, B 0.4 | A 0.5, B 0.5, CI 0.3 | A 0.3, B 0.3, CI 0.4 |
+| max_capacitance | 20 fF | 7.5 fF (CO and S_N settled at 10 fF, CO_N and S at 7.5 fF) | 20 fF |
+| CPU | 24.1 min | 65.6 min | 92.9 min (78.5 reused) |
+
+- cplxor2_dd_1 was studied on its own drawing. Its tt limit on A (0.3 ns) comes from the rail skew of the pass input. With 100 ps between A and A_N, a node that starts to rise through its nfet before its complement falls can trip the output inverter early, and a few mismatch instances do so at tt (at 0.4 ns, 97 of 100 are good, at 0.5 ns 91). A lower output threshold makes this worse, which is why the stage went from 1.0/1.68 (78 and 88 good of 100 at tt with 0.3 ns, one deck each of seeds 1 and 2) to 0.65/1.68.
+- The router could not draw fa_dd_1 with the 0.65/1.68 stage or with pass nfets of 0.5 um and more at that stage, and it could not draw either adder with pass nfets of 0.65 um. The drawn adders have pass nfets of 0.5 um, and fa_dd_1 keeps the 1.0/1.68 stage. A repeat of the fa_dd_1 search on its drawing stopped when a mismatch deck failed to converge (W 1.21 um, seed 1, timestep too small at 85.5 ns on the CI_N driver). A repeat of the fa_sd_1 search on its drawing found no width that restores at ss without mismatch with 0.5 ns or 0.4 ns inputs (best 1.019 ns at 0.4 ns and 10 fF) and was stopped. The table's figures for the adders are therefore those of the edited drawings, and each family's notes say so. The spread rows judge the drawn cells.
+- max_capacitance is measured per output, and the table gives every output of a cell the least, because the event search and the bench put one load on every output.
+- Only tt and ss were judged. The 15 make-spread points were not run with `--corners all`.
