@@ -39,7 +39,7 @@ def _refusal(path):
 # READING
 def test_the_repository_table_is_read():
     table = build.sizing_table()
-    assert table["fa_sd"]["inputs"] == {"wn": 0.65, "wp": 0.84}
+    assert table["fa_sd"]["inputs"] == {"wn": 1.5, "wp": 2.1}
     assert table["fa_dd"]["stage"] == {"wn": 1.0, "wp": 1.68}
 
 
@@ -129,22 +129,29 @@ def test_a_garbled_value_is_refused(tmp_path, new):
 
 
 # FINGERS
-@pytest.mark.parametrize("widths, count, parts", [
-    ([("p", 1.0)], 1, [1.0]),
-    ([("p", 1.01)], 2, [0.505]),
-    ([("n", 0.65)], 1, [0.65]),
-    ([("n", 1.0), ("p", 1.68)], 2, [0.5, 0.84]),
-    ([("p", 1.68), ("n", 1.0)], 2, [0.84, 0.5]),
-    ([("n", 0.65), ("p", 0.84)], 1, [0.65, 0.84]),
+# Pull-ups split within PULL_UP_MOST; inverters within FINGER_MOST, whose pfet may stay whole up to 1.68 um
+PULL_UP = "pull-up"
+
+
+@pytest.mark.parametrize("widths, most, count, parts", [
+    ([("p", 1.0)], PULL_UP, 1, [1.0]),
+    ([("p", 1.01)], PULL_UP, 2, [0.505]),
+    ([("p", 1.01)], None, 1, [1.01]),
+    ([("n", 0.65)], None, 1, [0.65]),
+    ([("n", 1.0), ("p", 1.68)], None, 2, [0.5, 0.84]),
+    ([("p", 1.68), ("n", 1.0)], None, 2, [0.84, 0.5]),
+    ([("n", 0.65), ("p", 0.84)], None, 1, [0.65, 0.84]),
+    ([("n", 0.65), ("p", 1.68)], None, 1, [0.65, 1.68]),
 ])
-def test_fingers_split_every_device_alike(widths, count, parts):
-    assert common.fingers(widths) == (count, parts)
+def test_fingers_split_every_device_alike(widths, most, count, parts):
+    assert common.fingers(widths, common.PULL_UP_MOST if most == PULL_UP else None) == (count, parts)
 
 
-@pytest.mark.parametrize("widths", [[("p", 1.005)], [("n", 0.66)], [("n", 0.65), ("p", 1.68)]])
-def test_a_width_that_no_finger_count_splits_is_refused(widths):
+@pytest.mark.parametrize("widths, most", [([("p", 1.005)], PULL_UP), ([("n", 0.66)], None),
+                                          ([("n", 0.65), ("p", 1.7)], None)])
+def test_a_width_that_no_finger_count_splits_is_refused(widths, most):
     with pytest.raises(CircuitError, match="no finger count"):
-        common.fingers(widths)
+        common.fingers(widths, common.PULL_UP_MOST if most == PULL_UP else None)
 
 
 # RECIPES HOLD NO SIZE OF THEIR OWN
