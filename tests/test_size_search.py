@@ -173,7 +173,7 @@ def test_corners_and_parameters(tmp_path):
 
 def test_lightest_dual_input(tmp_path):
     value, cell, pin = search.lightest_dual_input(LIBERTY_SS)
-    assert value == pytest.approx(1.742, abs=1e-3) and pin.startswith("B")
+    assert value == pytest.approx(2.003, abs=1e-3) and pin.startswith("B")      # lib/ of the sized cells
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(LIBERTY_SS.read_text()[:5000])
     with pytest.raises(search.SizeError, match="cannot be parsed"):
@@ -227,13 +227,15 @@ def test_table_round_trip():
     read = tomllib.loads(text)
     entry = read["cplxor2_dd"]
     assert (entry["w"], entry["base_w"], entry["margin_w"]) == (0.945, 0.42, 0.525)
-    assert entry["stage"] == {"wn": 1.0, "wp": 1.26} and entry["model"] == "pfet_01v8"
+    assert entry["stage"] == {"wn": 0.65, "wp": 1.68} and entry["model"] == "pfet_01v8"
     assert entry["event"] == [{"pin": "A", "direction": "rise", "state": {"B": 0}}]
     assert read["fa_sd"] == table["fa_sd"]
     limits = grid.sizing_limits(read, "cplxor2_dd")
     assert limits["ss"]["max_transition_ns"] == {"A": 0.5, "A_N": 0.5}
     assert limits["tt"]["min_capacitance_ff"] == {"X": 1.781, "X_N": 1.781}
-    assert limits["ss"]["max_capacitance_ff"] == {"X": 20.0, "X_N": 15.0}
+    # Each output takes the least of the outputs' measured max_capacitance, and the notes say so
+    assert limits["ss"]["max_capacitance_ff"] == {"X": 15.0, "X_N": 15.0}
+    assert any("X 20 fF, X_N 15 fF" in note for note in entry["notes"])
 
 
 def test_input_inverters_must_match_the_table():
