@@ -13,7 +13,6 @@ from alduo.char import check
 from conftest import need
 
 ROOT = Path(__file__).resolve().parents[1]
-FIXTURES = ROOT / "tests" / "fixtures" / "datasheet"
 CASES = ROOT / "tests" / "cases" / "datasheet"
 LIMITS = ROOT / "signoff" / "alduo.limits.toml"
 # The sheets' inputs as they stood at commit 26fbf7b (least-size pull-ups), kept so that the hand readings hold
@@ -22,10 +21,25 @@ SIZING = INPUTS / "restore.toml"
 
 
 # RUN FOLDER AND COMMAND
+# The figure lines that the spread post script printed in the CI signoff run of commit 26fbf7b
+FIGURES = {
+    "buf_8": {"tt": [(1, None), (1, None)], "ss": [(0.48, None), (0.62, None)]},
+    "cplxor2_dd_1": {"tt": [(0, 487.215), (0, 455.177)], "ss": [(0, 348.477), (0, 312.975)]},
+    "fa_dd_1": {"tt": [(0, 579.016), (0, 607.627)], "ss": [(0, 364.022), (0, 325.91)]},
+    "fa_sd_1": {"tt": [(0, 256.28), (0, 242.226)], "ss": [(0, 328.903), (0, 318.226)]},
+}
+
+
 def run_folder(tmp_path):
-    """A signoff run's folder: the trimmed post.log files and a report.json of our own."""
+    """A signoff run's folder: a post.log of figure lines for each sample and a report.json of our own."""
     run = tmp_path / "run"
-    shutil.copytree(FIXTURES / "spec", run / "spec")
+    for cell, corners in FIGURES.items():
+        for corner, samples in corners.items():
+            for number, (share, skew) in enumerate(samples, 1):
+                folder = run / "spec" / f"spread_{cell}" / f"{corner}_sample_{number}"
+                folder.mkdir(parents=True)
+                lines = [f"ok_share = {share:g}"] + ([] if skew is None else [f"skew_p99_ps = {skew:g}"])
+                (folder / "post.log").write_text("\n".join(lines) + "\n")
     shutil.copy(CASES / "report.json", run / "report.json")
     return run
 
