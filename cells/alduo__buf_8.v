@@ -22,6 +22,6 @@ module alduo__buf_8 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.091, 0.113);  // cell_rise, cell_fall at 0.1 ns, 7.07 fF
+        (A +=> X) = (0.108, 0.096);  // cell_rise, cell_fall at 0.1 ns, 7.07 fF
     endspecify
 endmodule

@@ -313,6 +313,15 @@ def test_drawable_widths():
         search.drawable(2.7, widest=2.6)
 
 
+def test_drawable_widths_follow_the_family_fingers():
+    # fa_sd splits pull-ups within 0.7 um: 1.685 um takes three fingers only from 1.695 um (0.565 um each),
+    # where two fingers within 1.0 um (cplxor2_dd, fa_dd) take 1.69 um
+    assert search.drawable(1.685, family="fa_sd") == 1.695
+    assert search.drawable(1.685, family="fa_dd") == 1.69
+    assert search.drawable(1.685) == 1.69
+    assert search.drawable(1.74, family="fa_sd") == 1.74
+
+
 def test_a_report_is_replayed(tmp_path):
     report = search.Report("alduo__cplxor2_dd_1", "cplxor2_dd", "tt and ss", base=0.42, chosen=1.47)
     data = {**search.asdict(report), "command": "alduo size cplxor2_dd_1", "commit": "abc", "failure": None}

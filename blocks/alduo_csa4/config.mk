@@ -10,9 +10,9 @@ export SYNTH_NETLIST_FILES = $(ALDUO_ROOT)/blocks/alduo_csa4.v
 export SDC_FILE = $(ALDUO_ROOT)/blocks/alduo_csa4/alduo_csa4.sdc
 
 # FLOORPLAN
-# Six rows of 80 sites, with the core's lower edge one row above the die's
-export DIE_AREA = 0 0 47.84 43.52
-export CORE_AREA = 5.52 5.44 42.32 38.08
+# Seven rows of 120 sites, with the core's lower edge one row above the die's
+export DIE_AREA = 0 0 66.24 48.96
+export CORE_AREA = 5.52 5.44 60.72 43.52
 
 # NO BUFFERING
 # A buffer or a resized driver on one rail of a pair would skew the pair, so nothing is inserted or resized

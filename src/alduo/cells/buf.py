@@ -8,7 +8,10 @@ DRIVES = (8,)
 FUNCTION = {"X": "A"}
 LEGAL = None
 
-STAGES = {8: {"in": (2, 0.9, 1.4), "out": (6, 0.9, 1.4), "sites": 10}}
+# The first stage leans to its pfet, so that XB restores inside the window after a 1.5 ns falling
+# input at ss and -40 C (with 0.9/1.4 um, 55 of 100 spread instances were good there). Its taller pfet
+# cannot share a diffusion column with the output stage's, so the two stages stand apart.
+STAGES = {8: {"in": (2, 0.65, 2.0), "out": (6, 0.9, 1.4), "sites": 12}}
 
 
 def circuit(drive, sizing):
@@ -28,9 +31,9 @@ def layout(c, backend):
     lay = CellLayout(c.name, STAGES[drive]["sites"], backend)
     chain(lay, c, "n", 2, "VGND", [("MN1", "XB")])
     chain(lay, c, "p", 2, "VPWR", [("MP1", "XB")])
-    chain(lay, c, "n", 6, "VGND", [("MN2", "X")])
-    chain(lay, c, "p", 6, "VPWR", [("MP2", "X")])
+    chain(lay, c, "n", 9, "VGND", [("MN2", "X")])
+    chain(lay, c, "p", 9, "VPWR", [("MP2", "X")])
     lay.pin("A", (1, 6))
-    lay.pin("X", (19, 6), "OUTPUT")
+    lay.pin("X", (21, 6), "OUTPUT")
     lay.draw()
     return lay

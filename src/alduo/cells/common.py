@@ -33,9 +33,9 @@ def fingers(widths, most=None):
                        f"on the {tech.GRID} nm grid")
 
 
-def restore_pair(circuit, prefix, node, node_n, sizes):
-    """Cross-coupled restoring pfets on a complementary pair of pass nodes."""
-    count, (width,) = fingers([("p", sizes["w"])], PULL_UP_MOST)
+def restore_pair(circuit, prefix, node, node_n, sizes, most=PULL_UP_MOST):
+    """Cross-coupled restoring pfets on a complementary pair of pass nodes, in fingers within `most`."""
+    count, (width,) = fingers([("p", sizes["w"])], most)
     for suffix, drain, gate in (("1", node, node_n), ("2", node_n, node)):
         circuit.add(f"{prefix}{suffix}", sizes["model"], width, sizes["l"], d=drain, g=gate, s="VPWR",
                     fingers=count)

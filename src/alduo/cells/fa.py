@@ -4,28 +4,27 @@ from .common import GAP, inverter, restore_pair, row
 
 FUNCTION = {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
             "CO": "(A & B) | (A & CI) | (B & CI)", "CO_N": "!((A & B) | (A & CI) | (B & CI))"}
-PASS_W = 0.5
 
 
-def core(c, sizes):
+def core(c, sizes, pass_w, pull_up_most):
     # Half sum: H = A ^ B, restored because it drives the gates below
-    c.add("MH1", "nfet_01v8", PASS_W, 0.15, d="H", g="B_N", s="A")
-    c.add("MH2", "nfet_01v8", PASS_W, 0.15, d="H", g="B", s="A_N")
-    c.add("MH3", "nfet_01v8", PASS_W, 0.15, d="H_N", g="B_N", s="A_N")
-    c.add("MH4", "nfet_01v8", PASS_W, 0.15, d="H_N", g="B", s="A")
-    restore_pair(c, "MRH", "H", "H_N", sizes)
+    c.add("MH1", "nfet_01v8", pass_w, 0.15, d="H", g="B_N", s="A")
+    c.add("MH2", "nfet_01v8", pass_w, 0.15, d="H", g="B", s="A_N")
+    c.add("MH3", "nfet_01v8", pass_w, 0.15, d="H_N", g="B_N", s="A_N")
+    c.add("MH4", "nfet_01v8", pass_w, 0.15, d="H_N", g="B", s="A")
+    restore_pair(c, "MRH", "H", "H_N", sizes, pull_up_most)
     # Sum: SX = H ^ CI
-    c.add("MS1", "nfet_01v8", PASS_W, 0.15, d="SX", g="H", s="CI_N")
-    c.add("MS2", "nfet_01v8", PASS_W, 0.15, d="SX", g="H_N", s="CI")
-    c.add("MS3", "nfet_01v8", PASS_W, 0.15, d="SX_N", g="H", s="CI")
-    c.add("MS4", "nfet_01v8", PASS_W, 0.15, d="SX_N", g="H_N", s="CI_N")
-    restore_pair(c, "MRS", "SX", "SX_N", sizes)
+    c.add("MS1", "nfet_01v8", pass_w, 0.15, d="SX", g="H", s="CI_N")
+    c.add("MS2", "nfet_01v8", pass_w, 0.15, d="SX", g="H_N", s="CI")
+    c.add("MS3", "nfet_01v8", pass_w, 0.15, d="SX_N", g="H", s="CI")
+    c.add("MS4", "nfet_01v8", pass_w, 0.15, d="SX_N", g="H_N", s="CI_N")
+    restore_pair(c, "MRS", "SX", "SX_N", sizes, pull_up_most)
     # Carry: KX = H ? CI : A
-    c.add("MK1", "nfet_01v8", PASS_W, 0.15, d="KX", g="H", s="CI")
-    c.add("MK2", "nfet_01v8", PASS_W, 0.15, d="KX", g="H_N", s="A")
-    c.add("MK3", "nfet_01v8", PASS_W, 0.15, d="KX_N", g="H", s="CI_N")
-    c.add("MK4", "nfet_01v8", PASS_W, 0.15, d="KX_N", g="H_N", s="A_N")
-    restore_pair(c, "MRK", "KX", "KX_N", sizes)
+    c.add("MK1", "nfet_01v8", pass_w, 0.15, d="KX", g="H", s="CI")
+    c.add("MK2", "nfet_01v8", pass_w, 0.15, d="KX", g="H_N", s="A")
+    c.add("MK3", "nfet_01v8", pass_w, 0.15, d="KX_N", g="H", s="CI_N")
+    c.add("MK4", "nfet_01v8", pass_w, 0.15, d="KX_N", g="H_N", s="A_N")
+    restore_pair(c, "MRK", "KX", "KX_N", sizes, pull_up_most)
     inverter(c, "S", "SX_N", "S", sizes["stage"])
     inverter(c, "SN", "SX", "S_N", sizes["stage"])
     inverter(c, "CO", "KX_N", "CO", sizes["stage"])

@@ -9,6 +9,11 @@ DRIVES = (1,)
 FUNCTION = fa.FUNCTION
 LEGAL = None
 SIZED = ("stage", "inputs")
+PASS_W = 0.6     # the router places no wider pass nfets (0.65 um fails)
+
+# Pull-up fingers taller than 0.7 um leave the router too few rows between the bands
+# (fa_dd_1 with two fingers of 0.99 um did not route)
+PULL_UP_MOST = {"n": 650, "p": 700}
 
 
 def circuit(drive, sizing):
@@ -16,7 +21,7 @@ def circuit(drive, sizing):
     c = Circuit(f"{PREFIX}fa_sd_{drive}", ["A", "B", "CI"], ["CO", "CO_N", "S", "S_N"])
     for net in ("A", "B", "CI"):
         inverter(c, f"I{net}", net, f"{net}_N", sizes["inputs"])
-    fa.core(c, sizes)
+    fa.core(c, sizes, PASS_W, PULL_UP_MOST)
     c.restored += ["B_N"]      # A_N and CI_N feed only sources and drains
     return c
 

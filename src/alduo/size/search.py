@@ -811,15 +811,16 @@ def _ns(value):
 
 
 # TABLE
-def drawable(width, widest=WIDEST_UM + 0.2):
-    """The least width from `width` up, on the 5 nm grid, that the recipes can split into equal fingers."""
-    from alduo.cells.common import PULL_UP_MOST, fingers
+def drawable(width, widest=WIDEST_UM + 0.2, family="cplxor2_dd"):
+    """The least width from `width` up, on the 5 nm grid, that the family's recipe can split into equal fingers."""
+    from alduo.cells import FAMILIES, common
     from alduo.circuit import CircuitError
+    most = getattr(FAMILIES[family], "PULL_UP_MOST", common.PULL_UP_MOST)
     nm = round(width * 1000)
     nm += -nm % 5
     while nm <= round(widest * 1000):
         try:
-            fingers([("p", nm / 1000)], PULL_UP_MOST)
+            common.fingers([("p", nm / 1000)], most)
             return nm / 1000
         except CircuitError:
             nm += 5
@@ -827,7 +828,7 @@ def drawable(width, widest=WIDEST_UM + 0.2):
 
 
 def family_entry(report, design, events, command, commit):
-    drawn = drawable(report.chosen)
+    drawn = drawable(report.chosen, family=design.family)
     entry = {"model": design.model, "w": drawn, "l": design.l,
              "stage": {"wn": design.stage[0], "wp": design.stage[1]}}
     if design.inputs is not None:

@@ -87,3 +87,53 @@ The first runs showed that the output stages chosen in `doc/sizing-choices.md` c
 - The router could not draw fa_dd_1 with the 0.65/1.68 stage or with pass nfets of 0.5 um and more at that stage, and it could not draw either adder with pass nfets of 0.65 um. The drawn adders have pass nfets of 0.5 um, and fa_dd_1 keeps the 1.0/1.68 stage. A repeat of the fa_dd_1 search on its drawing stopped when a mismatch deck failed to converge (W 1.21 um, seed 1, timestep too small at 85.5 ns on the CI_N driver). A repeat of the fa_sd_1 search on its drawing found no width that restores at ss without mismatch with 0.5 ns or 0.4 ns inputs (best 1.019 ns at 0.4 ns and 10 fF) and was stopped. The table's figures for the adders are therefore those of the edited drawings, and each family's notes say so. The spread rows judge the drawn cells.
 - max_capacitance is measured per output, and the table gives every output of a cell the least, because the event search and the bench put one load on every output.
 - Only tt and ss were judged. The 15 make-spread points were not run with `--corners all`.
+
+# Sizing study: runs on the drawn adders
+
+The adders were redrawn so that the study could run on their own drawings. The router places pass nfets of 0.6 um in both adders (0.65 um still fails), and pull-ups in fingers of at most 0.7 um (fa_dd_1 with two fingers of 0.99 um did not route). fa_dd_1's output stage was chosen first from spread rows run with `signoff sim` on drawings with pull-ups of 1.48 um (scratch trees at 1788083, the committed event lists, the Liberty of each drawing, good instances of 100 at tt / ss):
+
+| fa_dd_1 output stage n/p (um) | pass nfets (um) | tt | ss | misses |
+|---|---|---|---|---|
+| 1.0 / 1.68 | 0.5 | 85 | 22 | skew after CI at tt, outputs settling after B at ss (signoff run on 89136b1) |
+| 0.84 / 1.68 | 0.6 | 91 | 94 | skew after CI at min load, at both corners |
+| 1.0 / 2.1 | 0.6 | 98 | 48 | skew at min load at ss |
+| 0.84 / 2.1 | 0.6 | 98 | 5 | skew at min load at ss (up to 126 ps) |
+
+A higher output threshold keeps CI's rail skew from passing straight through at tt, and at ss the same threshold waits for the pull-ups, so the skew at ss falls as the pull-ups widen. The study then sized fa_dd_1 with the 0.84/2.1 stage. fa_sd_1 with pass nfets of 0.6 um and pull-ups of 1.76 um gave 100 at tt and 84 at ss, every miss an output settling at 20 fF.
+
+Both runs used `--screen --skip-reproduction --transition 0.3 --ladder-top 0.5 --heavy 10`, on the extraction of each drawing, with event lists written by `python -m alduo.spread.events` for that drawing.
+
+| | fa_dd_1 | fa_sd_1 |
+|---|---|---|
+| output stage n/p (um) | 0.84 / 2.1 | 1.5 / 2.1 |
+| base point at ss without mismatch | 0.93 um at 0.5 ns (skew 139.1 ps) | 1.42 um at 0.5 ns (skew 97.7 ps) |
+| good of 100 at ss, step by step | 56, 74, 93, 98, 100 from 1.56 to 1.98 um (below 1.56 um screened) | 53, 83, 97, 100 from 1.42 to 1.735 um |
+| chosen width | 1.98 um (margin 1.05 um) | 1.735 um (margin 0.315 um), drawn 1.74 um in three fingers of 0.58 um |
+| good of 100 at ss / tt | 100 / 100 | 100 / 100 |
+| largest skew at ss / tt | 98.8 / 51.1 ps | 98.4 / 39.2 ps |
+| max_transition tt (ns) | 0.5 on every input (not sought above) | 0.5 on every input (not sought above) |
+| max_transition ss (ns) | A 0.5, B 0.4, CI 0.5 | A 0.4, B 0.3, CI 0.4 |
+| max_capacitance | 10 fF (the heavy load) | 10 fF (the heavy load) |
+| CPU, wall | 56.3 CPU min, 26.5 min on 3 workers | 85.2 CPU min, 37.9 min on 2 workers |
+
+The table's fa_sd family was written from its run's JSON report with `--from-json --write`. The cell was redrawn at 1.74 um, and `python -m alduo.spread.events` on the new drawing gave a different event list from the one the study had run, so the spread bench's moves between listed events differ too. The signoff run on the drawn cell gave 100 good at tt and 90 at ss (86 and 94), most misses rail skew at min load after CI falls with A = 1 and B = 0, one of those moves.
+
+fa_dd_1 drawn with the study's 1.98 um, in three fingers of 0.66 um, grew from 27 to 34 sites, and its spread row (signoff run --only spec on that tree, with the event list of that drawing) gave 89 good at tt and 20 at ss. Nearly every miss was rail skew at min load after CI moves with A = 0 and B = 1, a state that the study's event list did not hold. Since the larger cell did no better, fa_dd_1 keeps its earlier drawing (pass nfets 0.5 um, pull-ups 1.48 um, stage 1.0/1.68 um) and its earlier family in the table.
+
+- A second fa_sd_1 run with `--heavy 15` chose 1.685 um with 99 of 100 good at ss, and gave every input 0.3 ns at ss (at 0.4 ns A had 74, B 83 and CI 97 good). It was stopped before its max_capacitance search. The `--heavy 10` run was taken because its width passed with 100 of 100 and its limits are wider, at the cost of max_capacitance.
+- A run of fa_dd_1 with the 0.84/1.68 stage reached 20 of 100 at ss at 1.26 um and was stopped.
+- The study judges the events of its own list and the moves between them. Where the drawing changes after the study, so do the list and the moves, and the spread row can miss where the study passed.
+- Only tt and ss were judged, and the 15 make-spread points were not run.
+
+# buf_8's first stage
+
+buf_8 has no restoring pull-up, and its inputs keep the Liberty's max_transition of 1.5 ns. With the first stage at 0.9/1.4 um (two fingers each) only 55 of 100 instances were good at ss, every miss XB restoring or X settling late after A falls. Spread rows run with `signoff sim` on redrawn cells (scratch tree at 1788083, good of 100 at ss; tt was 100 in every run):
+
+| first stage n/p (um, two fingers) | ss | misses |
+|---|---|---|
+| 0.9 / 1.4 | 55 | XB restore after A falls (signoff run on 89136b1) |
+| 0.65 / 1.4 | 62 | XB restore after A falls, up to 1.039 ns |
+| 0.5 / 1.8 | 87 | X settling after A rises at 100 fF |
+| 0.65 / 2.0 | 100 | none (largest restore 0.922 ns) |
+
+The slow falling input leaves the pfet of the first stage weakly on for most of the edge, so its width sets XB's restore, and a narrower nfet alone helps little. buf_8 is drawn with 0.65/2.0 um. The 2.0 um pfet fingers cannot share a diffusion column with the 1.4 um fingers of the output stage (licon.2 and poly.4 in DRC), so the output stage starts three columns further on and the cell grows from 10 to 12 sites (25.02 to 30.03 um2). The signoff run on the 12-site cell gave 100 of 100 at tt and ss (largest restore at ss 0.950 ns).
