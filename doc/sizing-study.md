@@ -90,12 +90,12 @@ The first runs showed that the output stages chosen in `doc/sizing-choices.md` c
 
 # Sizing study: runs on the drawn adders
 
-The adders were redrawn so that the study could run on their own drawings. The router places pass nfets of 0.6 um in both adders (0.65 um still fails), and pull-ups in fingers of at most 0.7 um (fa_dd_1 with two fingers of 0.99 um did not route). fa_dd_1's output stage was chosen first from spread rows run with `signoff sim` on drawings with pull-ups of 1.48 um (scratch trees at 1788083, the committed event lists, the Liberty of each drawing, good instances of 100 at tt / ss):
+The adders were redrawn so that the study could run on their own drawings. The router places pass nfets of 0.6 um in both adders (0.65 um still fails), and pull-ups in fingers of at most 0.7 um (fa_dd_1 with two fingers of 0.99 um did not route). fa_dd_1's output stage was chosen first from spread rows run with `signoff sim` on drawings with pull-ups of 1.48 um (scratch trees at 1788083, the committed event lists, good instances of 100 at tt / ss). The decks of the 0.84/2.1 and 1.0/2.1 rows were written from the Liberty of their own drawing, and that of the 0.84/1.68 row is the committed deck of 1788083 (CI at 0.3 ns).
 
 | fa_dd_1 output stage n/p (um) | pass nfets (um) | tt | ss | misses |
 |---|---|---|---|---|
 | 1.0 / 1.68 | 0.5 | 85 | 22 | skew after CI at tt, outputs settling after B at ss (signoff run on 89136b1) |
-| 0.84 / 1.68 | 0.6 | 91 | 94 | skew after CI at min load, at both corners |
+| 0.84 / 1.68 | 0.6 | 91 | 94 | mostly skew after CI at min load, at both corners |
 | 1.0 / 2.1 | 0.6 | 98 | 48 | skew at min load at ss |
 | 0.84 / 2.1 | 0.6 | 98 | 5 | skew at min load at ss (up to 126 ps) |
 
@@ -120,6 +120,7 @@ The table's fa_sd family was written from its run's JSON report with `--from-jso
 
 fa_dd_1 drawn with the study's 1.98 um, in three fingers of 0.66 um, grew from 27 to 34 sites, and its spread row (signoff run --only spec on that tree, with the event list of that drawing) gave 89 good at tt and 20 at ss. Nearly every miss was rail skew at min load after CI moves with A = 0 and B = 1, a state that the study's event list did not hold. Since the larger cell did no better, fa_dd_1 keeps its earlier drawing (pass nfets 0.5 um, pull-ups 1.48 um, stage 1.0/1.68 um) and its earlier family in the table.
 
+- On the drawn fa_sd_1 and its new event list, decks of the study's runner at ss (seeds 1 and 2, 2.003 and 10 fF, pull-ups edited), run from a scratch script through `Study.trial` and `Runner.run` of `alduo.size.search` on the build of 751eb88 and not by a study run, gave 89, 94 and 94 good of 100 at 1.74, 1.845 and 1.95 um with the table's inputs (A and CI 0.4 ns, B 0.3 ns), where restores late past 1.0 ns appear from 1.845 um, and 95 and 99 at 1.74 and 1.845 um with every input at 0.3 ns. A study run on that event list would therefore choose about 1.85 um and 0.3 ns on every input at ss.
 - A second fa_sd_1 run with `--heavy 15` chose 1.685 um with 99 of 100 good at ss, and gave every input 0.3 ns at ss (at 0.4 ns A had 74, B 83 and CI 97 good). It was stopped before its max_capacitance search. The `--heavy 10` run was taken because its width passed with 100 of 100 and its limits are wider, at the cost of max_capacitance.
 - A run of fa_dd_1 with the 0.84/1.68 stage reached 20 of 100 at ss at 1.26 um and was stopped.
 - The study judges the events of its own list and the moves between them. Where the drawing changes after the study, so do the list and the moves, and the spread row can miss where the study passed.
