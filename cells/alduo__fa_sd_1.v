@@ -30,17 +30,17 @@ module alduo__fa_sd_1 (
     assign CO = (A & B) | (A & CI) | (B & CI);
     assign CO_N = ~((A & B) | (A & CI) | (B & CI));
     specify
-        (A +=> CO) = (0.338, 0.347);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (B +=> CO) = (0.358, 0.385);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (CI +=> CO) = (0.200, 0.213);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (A -=> CO_N) = (0.314, 0.362);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (B -=> CO_N) = (0.353, 0.383);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (CI -=> CO_N) = (0.182, 0.221);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (A => S) = (0.334, 0.386);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (B => S) = (0.358, 0.400);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (CI => S) = (0.179, 0.216);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (A => S_N) = (0.360, 0.359);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (B => S_N) = (0.373, 0.383);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
-        (CI => S_N) = (0.196, 0.208);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (A +=> CO) = (0.347, 0.350);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (B +=> CO) = (0.368, 0.393);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (CI +=> CO) = (0.209, 0.221);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (A -=> CO_N) = (0.320, 0.371);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (B -=> CO_N) = (0.364, 0.392);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (CI -=> CO_N) = (0.193, 0.231);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (A => S) = (0.336, 0.385);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (B => S) = (0.363, 0.400);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (CI => S) = (0.185, 0.217);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (A => S_N) = (0.364, 0.358);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (B => S_N) = (0.379, 0.384);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
+        (CI => S_N) = (0.201, 0.212);  // cell_rise, cell_fall at 0.1 ns, 2.24 fF
     endspecify
 endmodule

@@ -322,6 +322,18 @@ def test_drawable_widths_follow_the_family_fingers():
     assert search.drawable(1.74, family="fa_sd") == 1.74
 
 
+def test_drawable_widths_keep_the_least_finger_count():
+    # 1.88 um splits on the grid only into four fingers of 0.47 um; three fingers take it from 1.89 um
+    assert search.drawable(1.88, family="fa_sd") == 1.89
+    assert search.drawable(1.89, family="fa_sd") == 1.89
+    assert search.drawable(1.4, family="fa_sd") == 1.4
+    assert search.drawable(1.405, family="fa_sd") == 1.41
+    assert search.drawable(1.0, family="fa_dd") == 1.0
+    assert search.drawable(1.005, family="fa_dd") == 1.01
+    with pytest.raises(search.SizeError):
+        search.drawable(2.5, widest=2.3, family="fa_sd")
+
+
 def test_a_report_is_replayed(tmp_path):
     report = search.Report("alduo__cplxor2_dd_1", "cplxor2_dd", "tt and ss", base=0.42, chosen=1.47)
     data = {**search.asdict(report), "command": "alduo size cplxor2_dd_1", "commit": "abc", "failure": None}
@@ -336,3 +348,9 @@ def test_a_report_is_replayed(tmp_path):
             search.replayed(path)
     with pytest.raises(search.SizeError):
         search.replayed(tmp_path / "none.json")
+
+
+def test_a_replayed_total_is_not_counted_twice():
+    assert search.cpu_total({"margin": 300.0, "nominal": 20.0, "total": 320.0}) == 320.0
+    assert search.cpu_total({"total": 320.0, "margin": 300.0, "nominal": 20.0}) == 320.0
+    assert search.cpu_total({}) == 0

@@ -812,18 +812,29 @@ def _ns(value):
 
 # TABLE
 def drawable(width, widest=WIDEST_UM + 0.2, family="cplxor2_dd"):
-    """The least width from `width` up, on the 5 nm grid, that the family's recipe can split into equal fingers."""
+    """The least width from `width` up, on the 5 nm grid, that the family's recipe draws in the fewest fingers.
+
+    Rounding up within the least finger count costs a few nm of width, where the next width that splits
+    on the grid may need one finger more and so a wider cell (1.88 um is four fingers of 0.47 um, 1.89 um
+    three of 0.63 um).
+    """
     from alduo.cells import FAMILIES, common
     from alduo.circuit import CircuitError
     most = getattr(FAMILIES[family], "PULL_UP_MOST", common.PULL_UP_MOST)
     nm = round(width * 1000)
     nm += -nm % 5
+    least = None
     while nm <= round(widest * 1000):
         try:
-            common.fingers([("p", nm / 1000)], most)
-            return nm / 1000
+            count, _ = common.fingers([("p", nm / 1000)], most)
         except CircuitError:
             nm += 5
+            continue
+        if least is None:
+            least = -(-nm // most["p"])
+        if count <= least:
+            return nm / 1000
+        nm += 5
     raise SizeError(f"no drawable pull-up width from {width:g} um to {widest:g} um")
 
 
@@ -842,8 +853,8 @@ def family_entry(report, design, events, command, commit):
         report.notes.append("max_capacitance was measured per output (" + ", ".join(
             f"{o} {v:g} fF" for o, v in report.max_capacitance.items()) + "); every output is given the least")
     if drawn != report.chosen:
-        report.notes.append(f"the width search chose {report.chosen:g} um, which the recipes cannot split into "
-                            f"equal fingers on the grid; the table gives the next drawable width, {drawn:g} um")
+        report.notes.append(f"the width search chose {report.chosen:g} um; the table gives {drawn:g} um, the least "
+                            "width from it that the recipe draws in the fewest equal fingers on the grid")
     entry["notes"] = list(report.notes) + [
         f"max_capacitance was found at ss with the ss max_transition inputs and is given for every corner; "
         f"min_capacitance is each corner's least dual-rail input capacitance in the Liberty."]
@@ -977,6 +988,11 @@ def add_arguments(parser):
     parser.add_argument("--work", default="build/sizing", help="run folders, results and plots")
 
 
+def cpu_total(spent):
+    """CPU seconds of every stage; a replayed report already holds its run's total, which is not added twice."""
+    return sum(v for k, v in spent.items() if k != "total")
+
+
 def replayed(path):
     """A finished study's report, read back from its JSON, so that the table is written without a rerun."""
     try:
@@ -1021,7 +1037,7 @@ def run(args, argv, out=sys.stdout):
 
     work = Path(args.work)
     command = " ".join(["alduo size"] + [shlex.quote(a) for a in argv])
-    report.cpu_s["total"] = sum(v for k, v in report.cpu_s.items())
+    report.cpu_s["total"] = cpu_total(report.cpu_s)
     wall = time.monotonic() - started
     record = asdict(report)
     record.update({"command": command, "commit": commit, "wall_s": wall, "failure": failure,

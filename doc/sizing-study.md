@@ -126,6 +126,45 @@ fa_dd_1 drawn with the study's 1.98 um, in three fingers of 0.66 um, grew from 2
 - The study judges the events of its own list and the moves between them. Where the drawing changes after the study, so do the list and the moves, and the spread row can miss where the study passed.
 - Only tt and ss were judged, and the 15 make-spread points were not run.
 
+# Sizing study: fa_sd_1 on its own event list
+
+The study was run again on the drawn fa_sd_1 (pull-ups of 1.74 um, with the event list written for that drawing) with `alduo size fa_sd_1 --screen --skip-reproduction --transition 0.3 --ladder-top 0.5 --heavy 10 --jobs 2 --work build/sizing-r2` at 2c9a0b8. A first start of the same command was stopped by the kernel, which killed one ngspice run for lack of memory while other decks shared the machine, and the restart reused its finished decks.
+
+With 0.5 ns inputs no width from 0.42 to 2.1 um restores inside the window at ss without mismatch. The latest restore falls to 1.013 ns at 1.72 um and rises again above it, so the base point was taken at 0.4 ns.
+
+| step | result |
+|---|---|
+| base point at ss without mismatch | 1.04 um at 0.4 ns (skew 125.4 ps, restore 0.998 ns) |
+| good of 100 at ss, 0.3 ns inputs | 1.145 and 1.25 um screened, then 18, 63, 81, 82, 96 and 99 from 1.355 to 1.88 um |
+| chosen width | 1.88 um, margin 0.84 um, 100 of 100 good at tt |
+| max_transition at tt | 0.5 ns on every input (not sought above) |
+| max_transition at ss | A 0.3, B 0.3, CI 0.4 ns (at 0.4 ns A 96, B 91, CI 99; at 0.5 ns A 17, B 36, CI 98) |
+| max_capacitance | 10 fF, every output settling in 100 of 100 |
+| cost | 89.5 CPU min (35.5 of them in decks reused from the stopped start), 27.6 min wall on 2 workers |
+
+1.88 um splits on the 5 nm grid only into four fingers of 0.47 um, and that drawing grew the cell from 51 to 54 sites (24.84 um). `drawable` now rounds up within the least finger count, so the table gives 1.89 um, three fingers of 0.63 um, and the cell keeps its 51 sites. The plot of the run is `doc/sizing/fa_sd_1.png`, copied from `build/sizing-r2/`.
+
+Spread rows of fa_sd_1 with `signoff sim` (good of 100 in each sample; the event list written for each drawing):
+
+| pull-ups (um) | ss inputs (ns) | ss | tt | tree |
+|---|---|---|---|---|
+| 1.845 | 0.3 on every input | 100, 100 (skew_p99_ps 91.7, 90.0) | 100, 100 | scratch tree at 2c9a0b8 |
+| 1.89 | 0.3 on every input | 98, 100 | 100, 100 | scratch tree at 2c9a0b8 |
+| 1.95 | 0.3 on every input | 100, 100 (88.0, 90.3) | 100, 100 | scratch tree at 2c9a0b8 |
+| 1.89 | A 0.3, B 0.3, CI 0.4 (the table) | 98, 100 (skew_p99_ps 98.6, 102.6) | 100, 100 | the committed cell |
+
+The committed cell meets its row at 0.99, the least that passes, The one missed instance (seed 1, instance 26) has CO/CO_N at 105.1 ps after CI falls with A = 1 and B = 0, a move between listed events, as in the misses of the 1.74 um cell. The three widths differ less than the event lists written for their drawings, so the width alone does not order them.
+
+# fa_dd_1: B's edge at ss
+
+fa_dd_1's misses at ss are outputs settling late at max_capacitance after B moves at its 0.5 ns limit. With B and B_N set to 0.3 ns at ss in a scratch tree (the Liberty and the event list rebuilt from an edited table, not a study run), the row gave 90 and 86 good at ss (from 16 and 28) and 86 and 80 at tt (the tt limits unchanged, the event list rewritten). The misses left at ss are restores of KX after A rises with B = 1 and CI = 0, and skews of 100 to 103 ps after A or CI moves. At tt they are rail skews after CI moves and after A falls with B = 1 and CI = 0 with A_N leading, where CO/CO_N reaches 291 to 385 ps. Setting CI to 0.3 ns at tt as well changed nothing at tt. Neither change was kept, since the table is written by the study, and the cell stays open.
+
+# Pass inputs and the input skew
+
+The spread bench drives each dual-rail input with 100 ps between its rails, the bound itself. A pass input takes each rail straight to a pass node, so the output pair sees about the same 100 ps, less or more the difference between the rising and the falling path. When the rising rail leads, the output of the rising pass node switches first and the skew is 100 ps less that difference. When the falling rail leads, the other pass node waits for its own rail unless its pull-up wins against the pass nfet, and the skew is 100 ps plus the difference. The cell stays inside the bound only where the two paths are nearly equal at every corner and under mismatch. cplxor2_dd_1's misses at tt are of this kind (A falls with B = 1, A_N leading, 111.1 ps), as are fa_dd_1's after CI moves.
+
+An output stage with a higher threshold (0.5/1.68 um against 0.65/1.68 um, with 1.47 um pull-ups, scratch tree at 2c9a0b8) moved cplxor2_dd_1 to 100 and 100 good at tt (skew_p99_ps 84.0 and 84.4) and to 58 and 62 at ss (123.4 and 124.5 ps), so it was not kept.
+
 # buf_8's first stage
 
 buf_8 has no restoring pull-up, and its inputs keep the Liberty's max_transition of 1.5 ns. With the first stage at 0.9/1.4 um (two fingers each) only 55 of 100 instances were good at ss, every miss XB restoring or X settling late after A falls. Spread rows run with `signoff sim` on redrawn cells (scratch tree at 1788083, good of 100 at ss; tt was 100 in every run):
