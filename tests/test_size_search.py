@@ -354,3 +354,22 @@ def test_a_replayed_total_is_not_counted_twice():
     assert search.cpu_total({"margin": 300.0, "nominal": 20.0, "total": 320.0}) == 320.0
     assert search.cpu_total({"total": 320.0, "margin": 300.0, "nominal": 20.0}) == 320.0
     assert search.cpu_total({}) == 0
+
+
+STALE_LIGHT = ("the table's min_capacitance ({}) was read from the Liberty of an earlier drawing, and the committed "
+               "Liberty's lightest dual-rail input is fa_dd_1 B_N at 2.031 fF (tt) and 2.003 fF (ss); the family is "
+               "written only by a study run, and none was made on the present drawing")
+
+
+@pytest.mark.parametrize("family", [
+    pytest.param("cplxor2_dd", marks=pytest.mark.xfail(strict=True, reason=STALE_LIGHT.format("2.297 and 2.254 fF"))),
+    pytest.param("fa_dd", marks=pytest.mark.xfail(strict=True, reason=STALE_LIGHT.format("2.297 and 2.254 fF"))),
+    "fa_sd"])
+def test_min_capacitance_is_the_lightest_dual_rail_input(family):
+    table = search.read_table(ROOT / "sizing" / "restore.toml")
+    for corner, name in (("tt", "alduo_tt_025C_1v80.lib"), ("ss", "alduo_ss_n40C_1v60.lib")):
+        lightest, _, _ = search.lightest_dual_input(ROOT / "lib" / name)
+        given = table[family]["limits"][corner]["min_capacitance_ff"]
+        assert given, f"{family} gives no min_capacitance at {corner}"
+        for output, value in given.items():
+            assert abs(value - lightest) < 5e-4, f"{family} {output} at {corner}: {value} fF against {lightest:.4g} fF"

@@ -165,6 +165,10 @@ The spread bench drives each dual-rail input with 100 ps between its rails, the 
 
 An output stage with a higher threshold (0.5/1.68 um against 0.65/1.68 um, with 1.47 um pull-ups, scratch tree at 2c9a0b8) moved cplxor2_dd_1 to 100 and 100 good at tt (skew_p99_ps 84.0 and 84.4) and to 58 and 62 at ss (123.4 and 124.5 ps), so it was not kept.
 
+# The lightest load of cplxor2_dd and fa_dd
+
+The table's min_capacitance of cplxor2_dd and fa_dd (2.297 fF at tt, 2.254 fF at ss) was read from the Liberty of the drawings that their study runs used. The committed Liberty's lightest dual-rail input is now fa_dd_1's B_N, at 2.031 and 2.003 fF, which fa_sd's family already gives. The Liberty and the spread benches take the table's value, so the rows of cplxor2_dd_1 and fa_dd_1 run at a load about 12% heavier than the lightest one that the library can put on them. With the table edited to 2.031 and 2.003 fF in a scratch tree at 21a4fe1 (Liberty, event list and deck rebuilt), cplxor2_dd_1's row gave 0.99 at tt (0.98 and 1.00) and 0.98 at ss (0.96 and 1.00), where the committed row gives 0.99 and 1.00. `test_min_capacitance_is_the_lightest_dual_rail_input` lists both families as misses until a study run on the present drawings writes them again.
+
 # buf_8's first stage
 
 buf_8 has no restoring pull-up, and its inputs keep the Liberty's max_transition of 1.5 ns. With the first stage at 0.9/1.4 um (two fingers each) only 55 of 100 instances were good at ss, every miss XB restoring or X settling late after A falls. Spread rows run with `signoff sim` on redrawn cells (scratch tree at 1788083, good of 100 at ss; tt was 100 in every run):
