@@ -362,7 +362,7 @@ STALE_LIGHT = ("the table's min_capacitance ({}) was read from the Liberty of an
 
 
 @pytest.mark.parametrize("family", [
-    pytest.param("cplxor2_dd", marks=pytest.mark.xfail(strict=True, reason=STALE_LIGHT.format("2.297 and 2.254 fF"))),
+    "cplxor2_dd",
     pytest.param("fa_dd", marks=pytest.mark.xfail(strict=True, reason=STALE_LIGHT.format("2.297 and 2.254 fF"))),
     "fa_sd"])
 def test_min_capacitance_is_the_lightest_dual_rail_input(family):

@@ -167,7 +167,20 @@ An output stage with a higher threshold (0.5/1.68 um against 0.65/1.68 um, with 
 
 # The lightest load of cplxor2_dd and fa_dd
 
-The table's min_capacitance of cplxor2_dd and fa_dd (2.297 fF at tt, 2.254 fF at ss) was read from the Liberty of the drawings that their study runs used. The committed Liberty's lightest dual-rail input is now fa_dd_1's B_N, at 2.031 and 2.003 fF, which fa_sd's family already gives. The Liberty and the spread benches take the table's value, so the rows of cplxor2_dd_1 and fa_dd_1 run at a load about 12% heavier than the lightest one that the library can put on them. With the table edited to 2.031 and 2.003 fF in a scratch tree at 21a4fe1 (Liberty, event list and deck rebuilt), cplxor2_dd_1's row gave 0.99 at tt (0.98 and 1.00) and 0.98 at ss (0.96 and 1.00), where the committed row gives 0.99 and 1.00. `test_min_capacitance_is_the_lightest_dual_rail_input` lists both families as misses until a study run on the present drawings writes them again.
+The table's min_capacitance of cplxor2_dd and fa_dd (2.297 fF at tt, 2.254 fF at ss) had been read from the Liberty of the drawings that their study runs used. The committed Liberty's lightest dual-rail input is now fa_dd_1's B_N, at 2.031 and 2.003 fF, which fa_sd's family already gave. The Liberty and the spread benches take the table's value, so the rows of cplxor2_dd_1 and fa_dd_1 ran at a load about 12% heavier than the lightest one that the library can put on them. With the table edited to 2.031 and 2.003 fF in a scratch tree at 21a4fe1 (Liberty, event list and deck rebuilt), cplxor2_dd_1's row gave 0.99 at tt (0.98 and 1.00) and 0.98 at ss (0.96 and 1.00), against 0.99 and 1.00 at the heavier load.
+
+cplxor2_dd was then sized again on that tree with `alduo size cplxor2_dd_1 --screen --skip-reproduction --transition 0.3 --jobs 3` (29.0 CPU min, 14.0 min wall on 3 workers) and written with `--from-json --write`.
+
+| step | result |
+|---|---|
+| base point at ss without mismatch | 0.42 um at 0.5 ns (skew 228.3 ps, restore 0.830 ns) |
+| good of 100 at ss, 0.3 ns inputs | 0.42 to 1.155 um screened, then 56, 86 and 100 from 1.26 to 1.47 um |
+| chosen width | 1.47 um (as before), margin 1.05 um, 99 of 100 good at tt (one miss at 118.0 ps) |
+| max_transition at tt | A 0.3 ns (0.4 ns: 92), B 1.0 ns (1.5 ns: 71) |
+| max_transition at ss | A 0.5 ns (0.75 ns: 78), B 0.3 ns (0.4 ns: 98, 0.5 ns: 96) |
+| max_capacitance | 20 fF, both outputs settling in 100 of 100 |
+
+Only B's limit at ss moved (0.4 to 0.3 ns). With the new table, cplxor2_dd_1's row (`signoff sim` on the committed tree) gave 0.99 at tt (0.98 and 1.00, skew_p99_ps 97.3 and 102.0) and 1.00 at ss (96.6 and 97.8). fa_dd was not run again, and `test_min_capacitance_is_the_lightest_dual_rail_input` lists it as a miss. The plot of the run is `doc/sizing/cplxor2_dd_1.png`, copied from `build/sizing-x/`.
 
 # buf_8's first stage
 
