@@ -330,8 +330,10 @@ def test_drawable_widths_keep_the_least_finger_count():
     assert search.drawable(1.405, family="fa_sd") == 1.41
     assert search.drawable(1.0, family="fa_dd") == 1.0
     assert search.drawable(1.005, family="fa_dd") == 1.01
+    assert search.drawable(0.3) == 0.42
+    assert search.drawable(2.295, widest=2.3, family="fa_sd") == 2.3
     with pytest.raises(search.SizeError):
-        search.drawable(2.5, widest=2.3, family="fa_sd")
+        search.drawable(2.305, widest=2.3, family="fa_sd")
 
 
 def test_a_report_is_replayed(tmp_path):

@@ -812,30 +812,25 @@ def _ns(value):
 
 # TABLE
 def drawable(width, widest=WIDEST_UM + 0.2, family="cplxor2_dd"):
-    """The least width from `width` up, on the 5 nm grid, that the family's recipe draws in the fewest fingers.
+    """The least width from `width` up that the family's recipe draws in the fewest equal fingers on the grid.
 
-    Rounding up within the least finger count costs a few nm of width, where the next width that splits
-    on the grid may need one finger more and so a wider cell (1.88 um is four fingers of 0.47 um, 1.89 um
-    three of 0.63 um).
+    The next width that splits on the grid may need one finger more and so a wider cell (1.88 um is four
+    fingers of 0.47 um), where rounding up within the least count costs a few nm (1.89 um, three of 0.63 um).
     """
     from alduo.cells import FAMILIES, common
     from alduo.circuit import CircuitError
-    most = getattr(FAMILIES[family], "PULL_UP_MOST", common.PULL_UP_MOST)
-    nm = round(width * 1000)
-    nm += -nm % 5
-    least = None
-    while nm <= round(widest * 1000):
-        try:
-            count, _ = common.fingers([("p", nm / 1000)], most)
-        except CircuitError:
-            nm += 5
-            continue
-        if least is None:
-            least = -(-nm // most["p"])
-        if count <= least:
-            return nm / 1000
-        nm += 5
-    raise SizeError(f"no drawable pull-up width from {width:g} um to {widest:g} um")
+    most = getattr(FAMILIES[family], "PULL_UP_MOST", common.PULL_UP_MOST)["p"]
+    nm = max(round(width * 1000), tech.MIN_W)
+    count = -(-nm // most)
+    step = count * tech.GRID
+    nm = -(-nm // step) * step
+    if nm > round(widest * 1000):
+        raise SizeError(f"no drawable pull-up width from {width:g} um to {widest:g} um")
+    try:
+        common.fingers([("p", nm / 1000)], {"p": most})
+    except CircuitError as error:
+        raise SizeError(f"pull-up width {nm / 1000:g} um: {error}") from None
+    return nm / 1000
 
 
 def family_entry(report, design, events, command, commit):

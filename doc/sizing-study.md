@@ -149,21 +149,21 @@ Spread rows of fa_sd_1 with `signoff sim` (good of 100 in each sample; the event
 | pull-ups (um) | ss inputs (ns) | ss | tt | tree |
 |---|---|---|---|---|
 | 1.845 | 0.3 on every input | 100, 100 (skew_p99_ps 91.7, 90.0) | 100, 100 | scratch tree at 2c9a0b8 |
-| 1.89 | 0.3 on every input | 98, 100 | 100, 100 | scratch tree at 2c9a0b8 |
+| 1.89 | 0.3 on every input | 98, 100 (96.7, 100.1) | 100, 100 | scratch tree at 2c9a0b8 |
 | 1.95 | 0.3 on every input | 100, 100 (88.0, 90.3) | 100, 100 | scratch tree at 2c9a0b8 |
-| 1.89 | A 0.3, B 0.3, CI 0.4 (the table) | 98, 100 (skew_p99_ps 98.6, 102.6) | 100, 100 | the committed cell |
+| 1.89 | A 0.3, B 0.3, CI 0.4 (the table) | 98, 100 (skew_p99_ps 102.5, 98.6) | 100, 100 | the committed cell (e6f7e30) |
 
-The committed cell meets its row at 0.99, the least that passes, The one missed instance (seed 1, instance 26) has CO/CO_N at 105.1 ps after CI falls with A = 1 and B = 0, a move between listed events, as in the misses of the 1.74 um cell. The three widths differ less than the event lists written for their drawings, so the width alone does not order them.
+The committed cell meets its row at 0.99, the least that passes. The one missed instance (seed 1, instance 26) has CO/CO_N at 105.1 ps after CI falls with A = 1 and B = 0, a move between listed events, as in the misses of the 1.74 um cell. The three widths differ less than the event lists written for their drawings, so the width alone does not order them.
 
 # fa_dd_1: B's edge at ss
 
-fa_dd_1's misses at ss are outputs settling late at max_capacitance after B moves at its 0.5 ns limit. With B and B_N set to 0.3 ns at ss in a scratch tree (the Liberty and the event list rebuilt from an edited table, not a study run), the row gave 90 and 86 good at ss (from 16 and 28) and 86 and 80 at tt (the tt limits unchanged, the event list rewritten). The misses left at ss are restores of KX after A rises with B = 1 and CI = 0, and skews of 100 to 103 ps after A or CI moves. At tt they are rail skews after CI moves and after A falls with B = 1 and CI = 0 with A_N leading, where CO/CO_N reaches 291 to 385 ps. Setting CI to 0.3 ns at tt as well changed nothing at tt. Neither change was kept, since the table is written by the study, and the cell stays open.
+fa_dd_1's misses at ss are outputs settling late at max_capacitance after B moves at its 0.5 ns limit. With B and B_N set to 0.3 ns at ss in a scratch tree (the Liberty and the event list rebuilt from an edited table, not a study run), the row gave 90 and 86 good at ss (from 16 and 28) and 86 and 80 at tt. The deck drives each pin at its least max_transition over both corners, so B ran at 0.3 ns at tt as well, and the event list was written again. The misses left at ss are restores of KX after A rises with B = 1 and CI = 0, and skews of 100 to 103 ps after A or CI moves. At tt they are rail skews after CI moves and after A falls with B = 1 and CI = 0 with A_N leading, where CO/CO_N reaches 291 to 385 ps. CI already runs at 0.3 ns at both corners for the same reason, so setting its tt limit to 0.3 ns gave the same deck and the same figures. Neither change was kept, since the table is written by the study, and the cell stays open.
 
 # Pass inputs and the input skew
 
 The spread bench drives each dual-rail input with 100 ps between its rails, the bound itself. A pass input takes each rail straight to a pass node, so the output pair sees about the same 100 ps, less or more the difference between the rising and the falling path. When the rising rail leads, the output of the rising pass node switches first and the skew is 100 ps less that difference. When the falling rail leads, the other pass node waits for its own rail unless its pull-up wins against the pass nfet, and the skew is 100 ps plus the difference. The cell stays inside the bound only where the two paths are nearly equal at every corner and under mismatch. cplxor2_dd_1's misses at tt are of this kind (A falls with B = 1, A_N leading, 111.1 ps), as are fa_dd_1's after CI moves.
 
-An output stage with a higher threshold (0.5/1.68 um against 0.65/1.68 um, with 1.47 um pull-ups, scratch tree at 2c9a0b8) moved cplxor2_dd_1 to 100 and 100 good at tt (skew_p99_ps 84.0 and 84.4) and to 58 and 62 at ss (123.4 and 124.5 ps), so it was not kept.
+An output stage with a higher threshold (0.5/1.68 um against 0.65/1.68 um, with 1.47 um pull-ups, scratch tree at 2c9a0b8) moved cplxor2_dd_1 to 100 and 100 good at tt (skew_p99_ps 84.0 and 84.4) and to 58 and 62 at ss (123.4 and 124.5 ps). With 2.0 um pull-ups on the same stage it gave 98 and 100 at tt (one miss at 150.8 ps, A falling with A_N leading) and 98 and 98 at ss (misses at max load after B moves). Neither was kept.
 
 # The lightest load of cplxor2_dd and fa_dd
 
@@ -180,7 +180,7 @@ cplxor2_dd was then sized again on that tree with `alduo size cplxor2_dd_1 --scr
 | max_transition at ss | A 0.5 ns (0.75 ns: 78), B 0.3 ns (0.4 ns: 98, 0.5 ns: 96) |
 | max_capacitance | 20 fF, both outputs settling in 100 of 100 |
 
-Only B's limit at ss moved (0.4 to 0.3 ns). With the new table, cplxor2_dd_1's row (`signoff sim` on the committed tree) gave 0.99 at tt (0.98 and 1.00, skew_p99_ps 97.3 and 102.0) and 1.00 at ss (96.6 and 97.8). fa_dd was not run again, and `test_min_capacitance_is_the_lightest_dual_rail_input` lists it as a miss. The plot of the run is `doc/sizing/cplxor2_dd_1.png`, copied from `build/sizing-x/`.
+Only B's limit at ss moved (0.4 to 0.3 ns). With the new table, cplxor2_dd_1's row (`signoff sim` on the tree of bb04479) gave 0.99 at tt (0.98 and 1.00, skew_p99_ps 97.3 and 102.0) and 1.00 at ss (96.6 and 97.8). fa_dd was not run again, and `test_min_capacitance_is_the_lightest_dual_rail_input` lists it as a miss. The plot of the run is `doc/sizing/cplxor2_dd_1.png`, copied from `build/sizing-x/`.
 
 # buf_8's first stage
 
