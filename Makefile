@@ -12,7 +12,7 @@ BLOCK_FLOW := MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/b
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2
 
 .PHONY: lib test unit cells prims extract liberty lib-check spread-events install block signoff signoff-gdstk \
-	signoff-prims clean spread-decks spread-cross spread datasheets size
+	signoff-prims clean spread-decks spread-cross spread spread-case datasheets size
 
 lib: cells extract liberty
 
@@ -87,6 +87,14 @@ spread-cross: liberty
 # A reduced set: make spread SPREAD_ARGS="--only 'cplxor2_dd_1:*:*' --workers 3"
 spread: liberty
 	$(STAGE) spread $(PYTHON) -m alduo.spread.study $(SPREAD_ARGS)
+
+# The tt draw of cplxor2_dd_1 that review rows name: every edge with each rail leading at both loads, six seeds
+# (300 instances), each driver's edge at 0.89 of the tt max_transition so that every pin edge stays inside it.
+# About ten CPU minutes; it writes doc/spread-case.md and build/spread-case/, and is not part of make test.
+spread-case: liberty
+	$(STAGE) spread-case $(PYTHON) -m alduo.spread.study --only 'cplxor2_dd_1:tt:25' \
+		--lib build/lib/alduo_tt_025C_1v80.lib --seeds 1-6 --edge-share 0.89 --edges-inside --no-compare \
+		--work build/spread-case --doc doc/spread-case.md
 
 # Sheets of the central cells from the committed Liberty and a signoff run's spread figures
 DATASHEET_RUN ?= build/signoff/alduo-pdkmaster

@@ -166,6 +166,26 @@ def test_edge_capacitance_gives_the_transition():
         deck.edge_capacitance_ff(deck.PinLimits("input", capacitance_ff=6.0, max_transition_ns=0.005))
 
 
+def test_edge_share_shortens_the_edge():
+    limits = deck.PinLimits("input", capacitance_ff=6.0, max_transition_ns=0.3)
+    value = deck.edge_capacitance_ff(limits, 0.89)
+    tau = (value + 6.0) * 1e-15 * (deck.EDGE_OHMS + deck.DRIVER_OHMS)
+    assert tau * 1.3862944 == pytest.approx(0.89 * 0.3e-9)
+    assert deck.edge_capacitance_ff(limits, 1.0) == deck.edge_capacitance_ff(limits)
+    for outside in (0.0, -0.5, 1.001):
+        with pytest.raises(deck.DeckError):
+            deck.edge_capacitance_ff(limits, outside)
+
+
+def test_one_liberty_file_is_read_alone():
+    files = deck.built_libraries(ROOT / "lib")
+    assert len(files) == 2
+    assert deck.built_libraries(files[0]) == [files[0]]
+    one = deck.liberty_pins([files[0]], "alduo__cplxor2_dd_1")
+    both = deck.liberty_pins(files, "alduo__cplxor2_dd_1")
+    assert both["A"].max_transition_ns <= one["A"].max_transition_ns
+
+
 # DECK TEXT
 def test_each_instance_has_its_own_drivers_and_loads(tmp_path):
     text = deck.write("alduo__fa_dd_1", EVENTS, ROOT / "lib", tmp_path).read_text()

@@ -225,6 +225,15 @@ def test_command(check, tmp_path, monkeypatch, capsys):
     check(post, tmp_path, monkeypatch, capsys)
 
 
+def test_each_rail_keeps_its_own_edges(tmp_path):
+    instances = spread()
+    instances[2].a_n_leads = True
+    result = judge(post, instances, tmp_path)
+    assert sorted(result.pin_edges_ns) == ["A", "A_N"]
+    for rail in ("A", "A_N"):
+        assert result.pin_edges_ns[rail] == pytest.approx([0.6] * len(instances), abs=0.01)
+
+
 def test_percentile_of_one_skew_is_that_skew():
     assert post.skew_p99_ps([42.0]) == 42.0
     with pytest.raises(post.PostError):

@@ -109,6 +109,42 @@ def check_summary(module):
         assert row.skew_max_ps == 4.0 and "max_transition" in row.skew_max_at
 
 
+def check_seeds_and_pins(module):
+    """Good instances of each seed, and each rail's edges over the decks, whichever deck comes first."""
+    first = record(module, "max_transition", 1, skews=[50.0, 60.0, 70.0], bad=[0, 2])
+    second = record(module, "max_transition", 1, skews=[50.0, 60.0, 70.0], bad=[2], phase=1)
+    third = record(module, "max_transition", 2, skews=[50.0, 60.0, 70.0])
+    first.pin_edges_ns = {"A": [0.25, 0.29], "B": [0.80, 0.85]}
+    second.pin_edges_ns = {"A": [0.26, 0.31], "B": [0.79, 0.84]}
+    third.pin_edges_ns = {"A": [0.27, 0.28], "B": [0.81, 0.82]}
+    for order in ([first, second, third], [third, second, first]):
+        row = module.summarise(order, instances_per_run=3)[0]
+        assert row.seeds == {1: 1, 2: 3}
+        assert row.pin_edges_ns == {"A": (0.25, 0.31), "B": (0.79, 0.85)}
+
+
+def check_edge_problems(module):
+    row = module.Row("alduo__cplxor2_dd_1", "tt", 25, 2, [])
+    for greatest, fails in ((0.3001, True), (0.2999, False), (0.3, False)):
+        row.pin_edges_ns = {"A": (0.25, greatest), "A_N": (0.25, 0.29)}
+        found = module.edge_problems(row, {"A": 0.3, "A_N": 0.3})
+        assert bool(found) is fails, (greatest, found)
+        assert all("A_N" not in problem for problem in found)
+    row.pin_edges_ns = {"A": (0.25, 0.29)}
+    found = module.edge_problems(row, {"A": 0.3, "A_N": 0.3})
+    assert found == ["no edge of A_N was measured at the pins"]
+
+
+def check_seeds_option(module):
+    assert module.seeds_of("1,2") == (1, 2)
+    assert module.seeds_of("1-6") == (1, 2, 3, 4, 5, 6)
+    assert module.seeds_of("7, 2-3") == (7, 2, 3)
+    assert module.seeds_of("4-4") == (4,)
+    for garbled in ("", "0", "-1", "3-1", "1,1", "1-3,2", "1-", "nokit", "1;2", "1.5"):
+        with pytest.raises(module.StudyError):
+            module.seeds_of(garbled)
+
+
 def check_failed_run(module):
     good = record(module, "sharp", 1, skews=[50.0, 60.0])
     broken = record(module, "max_transition", 1, failed="StudyError: ngspice failed")
@@ -321,6 +357,18 @@ def test_summary_takes_the_worst_in_either_order():
     check_summary(study)
 
 
+def test_good_instances_a_seed_and_edges_a_rail():
+    check_seeds_and_pins(study)
+
+
+def test_an_edge_past_max_transition_is_a_problem():
+    check_edge_problems(study)
+
+
+def test_seeds_option():
+    check_seeds_option(study)
+
+
 def test_a_failed_run_gives_no_figures():
     check_failed_run(study)
 
@@ -407,6 +455,8 @@ PLANTED = {
     "both_edges_default.patch": [check_selection, check_command_fails],
     "unmatched_pattern.patch": [check_selection],
     "unknown_edge_dropped.patch": [check_edges],
+    "edge_limit_loose.patch": [check_edge_problems],
+    "seed_counts_pooled.patch": [check_seeds_and_pins],
     "estimate_counts_failed.patch": [check_estimate],
 }
 

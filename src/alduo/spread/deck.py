@@ -205,6 +205,9 @@ def liberty_pins(paths, cell):
 
 
 def built_libraries(folder):
+    """Every Liberty file in a folder, or the one file named."""
+    if Path(folder).is_file():
+        return [str(folder)]
     return sorted(str(p) for p in Path(folder).glob("*.lib"))
 
 
@@ -339,9 +342,11 @@ def pwl(initial, changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def edge_capacitance_ff(limits):
-    """The capacitor that gives the pin's max_transition (20-80%) behind the driver and its resistor."""
-    tau_ns = limits.max_transition_ns / math.log(4)
+def edge_capacitance_ff(limits, share=1.0):
+    """The capacitor that gives share of the pin's max_transition (20-80%) behind the driver and its resistor."""
+    if not 0 < share <= 1:
+        raise DeckError(f"an edge of {share:g} times max_transition is not inside the limit")
+    tau_ns = share * limits.max_transition_ns / math.log(4)
     value = tau_ns * 1e-9 / (EDGE_OHMS + DRIVER_OHMS) / 1e-15 - limits.capacitance_ff
     if value <= 0:
         raise DeckError(f"max_transition {limits.max_transition_ns:g} ns is too short for the driver's resistor")
@@ -367,7 +372,7 @@ def manifest(bench, slots, stop):
     return lines
 
 
-def deck_text(bench, slots, title_note="", max_step=MAX_STEP, options=OPTIONS):
+def deck_text(bench, slots, title_note="", max_step=MAX_STEP, options=OPTIONS, edge_share=1.0):
     circuit = bench.circuit
     groups = ev.groups(circuit.inputs)
     stop = slots[-1].end
@@ -411,7 +416,7 @@ def deck_text(bench, slots, title_note="", max_step=MAX_STEP, options=OPTIONS):
         for group in groups:
             for rail in group.rails:
                 lines.append(f"xd{k}_{rail.lower()} s_{rail.lower()} {node[rail]} vdd 0 spread_driver "
-                             f"cedge={ff(edge_capacitance_ff(bench.pins[rail]))}")
+                             f"cedge={ff(edge_capacitance_ff(bench.pins[rail], edge_share))}")
                 saves.append(node[rail])
         for out in circuit.outputs:
             tag = f"{k}_{out.lower()}"

@@ -55,6 +55,7 @@ class Result:
     input_skews_ps: list            # between a pair's rails at the pins
     measured: dict = field(default_factory=dict)    # (instance, slot) -> figure -> s, None where missing
     figures: dict = field(default_factory=dict)
+    pin_edges_ns: dict = field(default_factory=dict)    # rail -> its 20-80% edges at the pins
     notes: list = field(default_factory=list)
 
     @property
@@ -188,7 +189,7 @@ def analyse(header, slots, vectors, limits):
         return values
 
     misses, worst_skews, restores, edges, input_skews = [], [], [], [], []
-    delays, measured = {}, {}
+    delays, measured, pin_edges = {}, {}, {}
     bad = set()
     for instance in range(count):
         worst = 0.0
@@ -216,6 +217,7 @@ def analyse(header, slots, vectors, limits):
                 slew = edge_20_80(time, values, vdd, rail_rising, start, stop)
                 if slew is not None:
                     edges.append(slew * 1e9)
+                    pin_edges.setdefault(rail, []).append(slew * 1e9)
             if len(crossings) == 2:
                 input_skews.append(abs(crossings[pin] - crossings[by_pin[pin]]) * 1e12)
             reference = max(crossings.values())
@@ -272,7 +274,8 @@ def analyse(header, slots, vectors, limits):
             worst_skews.append(worst)
 
     spreads = [max(values) - min(values) for values in delays.values() if len(values) >= 2]
-    return Result(count, count - len(bad), misses, worst_skews, restores, spreads, edges, input_skews, measured)
+    return Result(count, count - len(bad), misses, worst_skews, restores, spreads, edges, input_skews, measured,
+                  pin_edges_ns=pin_edges)
 
 
 def require_mismatch(result):

@@ -270,6 +270,7 @@ class Record:
     initial: dict = field(default_factory=dict)         # output -> each instance's operating-point level
     misses: list = field(default_factory=list)          # (instance, slot, event, figure, value)
     figures: dict = field(default_factory=dict)
+    pin_edges_ns: dict = field(default_factory=dict)    # rail -> [least, greatest] 20-80% edge at the pins
     cpu_s: float = 0.0
     started: float = None                               # epoch seconds
     ended: float = None
@@ -301,6 +302,7 @@ def execute(job):
         record.worst_skews_ps = [float(v) for v in result.worst_skews_ps]
         record.misses = [(m.instance, m.slot, m.event, m.figure, m.value) for m in result.misses]
         record.figures = {k: float(v) for k, v in result.figures.items()}
+        record.pin_edges_ns = {rail: [min(v), max(v)] for rail, v in sorted(result.pin_edges_ns.items())}
         if len(record.worst_skews_ps) not in (0, record.instances):
             raise StudyError(f"{len(record.worst_skews_ps)} skews for {record.instances} instances")
         manifest, slots = post.read_manifest(folder / "deck.sp")
@@ -364,6 +366,8 @@ class Row:
     misses: int = 0
     by_figure: dict = field(default_factory=dict)       # figure -> (samples, instances)
     input_edges_ns: dict = field(default_factory=dict)  # edge -> (least, greatest)
+    pin_edges_ns: dict = field(default_factory=dict)    # rail -> (least, greatest) over the max_transition decks
+    seeds: dict = field(default_factory=dict)           # seed -> good instances of that seed
     draws: tuple = None                                 # (largest level difference between decks, least spread)
 
     @property
@@ -440,6 +444,13 @@ def summarise(records, instances_per_run=decks.INSTANCES, expected=None):
             row.draws = (max(old[0], difference), min(old[1], spread))
 
         row.good = row.instances - len(bad)
+        row.seeds = {seed: instances_per_run - sum(1 for s, _ in bad if s == seed) for seed in seeds}
+        pins = defaultdict(list)
+        for record in done:
+            if record.run.edge == "max_transition":
+                for rail, (least, greatest) in record.pin_edges_ns.items():
+                    pins[rail] += [least, greatest]
+        row.pin_edges_ns = {rail: (min(v), max(v)) for rail, v in sorted(pins.items())}
         row.misses = sum(samples.values())
         row.by_figure = {figure: (samples[figure], len(hit[figure])) for figure in sorted(samples)}
         row.input_edges_ns = {edge: (min(values), max(values)) for edge, values in sorted(edges.items())}
@@ -654,7 +665,8 @@ def document(rows, meta):
         "",
         "The decks of one seed hold the same devices in the same order and draw the same mismatch. An instance "
         "is therefore one deck position of one seed, and it is good only when every deck of that seed passes "
-        "at it. Two seeds give 100 instances a cell, corner and temperature.",
+        f"at it. {len(meta['seeds'])} seeds give {len(meta['seeds']) * decks.INSTANCES} instances a cell, corner "
+        "and temperature.",
         "",
         "The decks are written by `alduo.spread.deck` from the full list, as the CI benches are from theirs "
         "(doc/spread-bench.md), and the study puts its own header in front: the kit's CORNER_mm section, "
@@ -699,7 +711,7 @@ def document(rows, meta):
     if meta["reduced"]:
         lines += [meta["reduced"], ""]
     lines += [
-        "ok_share is the share of the 100 instances that are good. skew_p99 is the 99th percentile of the "
+        "ok_share is the share of the instances that are good. skew_p99 is the 99th percentile of the "
         "instances' largest rail skews, and the worst skew is the largest of them. A missed figure is listed "
         "with its samples and, in parentheses, the instances that it hit.",
         "",
@@ -727,6 +739,30 @@ def document(rows, meta):
         lines += [f"At the operating point the outputs of each instance differed between the decks of its seed by "
                   f"at most {max(d[0] for d in draws):.2g} V, while they spread over the instances by at least "
                   f"{min(d[1] for d in draws):.2g} V, so the decks of a seed share their draws.", ""]
+    share = meta.get("edge_share", 1.0)
+    libraries = ", ".join(Path(p).name for p in meta.get("libraries", []))
+    lines += [f"Each driver's edge capacitor is set for {share:g} times the pin's max_transition, the least over "
+              f"the Liberty files read ({libraries or 'none'}).", ""]
+    seeded = [row for row in rows if row.seeds]
+    if seeded:
+        lines += ["Good instances of each seed, out of 50:", "",
+                  "| cell | corner | temp (C) | " + " | ".join(f"seed {s}" for s in meta["seeds"]) + " |",
+                  "|---|---|---|" + "---|" * len(meta["seeds"])]
+        for row in seeded:
+            lines.append(f"| {row.cell} | {row.corner} | {row.temp} | "
+                         + " | ".join(str(row.seeds.get(s, "-")) for s in meta["seeds"]) + " |")
+        lines.append("")
+    pinned = [row for row in rows if row.pin_edges_ns]
+    if pinned:
+        lines += ["Input edges measured at the pins (20-80%, ps) against each pin's max_transition in the decks:", "",
+                  "| cell | corner | temp (C) | rail | least | greatest | max_transition |", "|---|---|---|---|---|---|---|"]
+        for row in pinned:
+            limits = meta.get("edge_limits", {}).get(row.cell, {})
+            for rail, (least, greatest) in row.pin_edges_ns.items():
+                limit = limits.get(rail)
+                lines.append(f"| {row.cell} | {row.corner} | {row.temp} | {rail} | {least * 1e3:.1f} | "
+                             f"{greatest * 1e3:.1f} | {'-' if limit is None else f'{limit * 1e3:.0f}'} |")
+        lines.append("")
     if edges:
         lines += ["The input edges measured at the pins (20-80%) were "
                   + " and ".join(f"{min(v) * 1e3:.1f} to {max(v) * 1e3:.1f} ps for the {edge} decks"
@@ -823,6 +859,36 @@ def selected(runs, patterns):
     return [run for run, name in zip(runs, names) if any(fnmatch.fnmatchcase(name, p) for p in patterns)]
 
 
+def seeds_of(text):
+    """The seeds of --seeds: a comma-separated list of positive integers and FIRST-LAST ranges."""
+    found = []
+    for part in text.split(","):
+        first, dash, last = part.strip().partition("-")
+        try:
+            numbers = range(int(first), int(last) + 1) if dash else [int(first)]
+        except ValueError:
+            raise StudyError(f"--seeds {text!r}: {part.strip()!r} is not a seed or a FIRST-LAST range") from None
+        if not numbers:
+            raise StudyError(f"--seeds {text!r}: the range {part.strip()} is empty")
+        found += list(numbers)
+    if any(seed < 1 for seed in found) or len(set(found)) != len(found):
+        raise StudyError(f"--seeds {text!r} must give distinct positive seeds")
+    return tuple(found)
+
+
+def edge_problems(row, limits):
+    """Each rail whose edge at the pins went past its max_transition, or that gave no edge; limits maps a
+    rail to its max_transition in ns."""
+    found = []
+    for rail, limit in sorted(limits.items()):
+        if rail not in row.pin_edges_ns:
+            found.append(f"no edge of {rail} was measured at the pins")
+        elif row.pin_edges_ns[rail][1] > limit:
+            found.append(f"{rail}'s edge at the pins reached {row.pin_edges_ns[rail][1] * 1e3:.1f} ps, past its "
+                         f"max_transition of {limit * 1e3:.0f} ps")
+    return found
+
+
 def edges_of(text):
     """The input edges of --edges, a comma-separated list of EDGES, in the study's order."""
     found = [part.strip() for part in text.split(",")]
@@ -838,10 +904,17 @@ def main(argv=None, out=None, execute_run=execute):
                         help="a reduced set, e.g. 'cplxor2_dd_1:*:*' 'fa_dd_1:ss:-40'")
     parser.add_argument("--edges", default=",".join(DEFAULT_EDGES),
                         help=f"input edges, from {','.join(EDGES)}; sharp doubles the decks")
+    parser.add_argument("--seeds", default=",".join(str(s) for s in SEEDS),
+                        help="mismatch seeds, 50 instances each, e.g. 1-6 or 1,2")
+    parser.add_argument("--edge-share", type=float, default=1.0,
+                        help="the drivers' edge as a share of each pin's max_transition, at most 1")
+    parser.add_argument("--edges-inside", action="store_true",
+                        help="a pin edge measured past its max_transition fails the row")
     parser.add_argument("--workers", type=int, default=workers_default())
     parser.add_argument("--limits", default="signoff/alduo.limits.toml")
     parser.add_argument("--config", default="signoff/alduo.toml", help="signoff configuration, for [spice] init")
-    parser.add_argument("--lib", default="build/lib", help="folder of the built Liberty files")
+    parser.add_argument("--lib", default="build/lib",
+                        help="folder of the built Liberty files, or one of them, whose pin limits the decks take")
     parser.add_argument("--extracted", default="build/extracted", help="netlists from signoff extract")
     parser.add_argument("--work", default="build/spread", help="run folders, misses and plots")
     parser.add_argument("--doc", default="doc/spread.md")
@@ -857,14 +930,15 @@ def main(argv=None, out=None, execute_run=execute):
         if args.workers < 1:
             raise StudyError("--workers must be 1 or more")
         edges = edges_of(args.edges)
-        full = plan({cell: decks.circuit_of(cell)[1] for cell in CELLS}, CORNERS, TEMPERATURES, edges=edges)
+        seeds = seeds_of(args.seeds)
+        full = plan({cell: decks.circuit_of(cell)[1] for cell in CELLS}, CORNERS, TEMPERATURES, seeds, edges)
         chosen = selected(full, args.only)
         names = [c for c in CORNERS if c in {r.corner for r in chosen} | {"tt"}]
         corners, params = corners_of(args.limits, names)
         init = spice_init(args.config)
         work = Path(args.work)
         (work / "events").mkdir(parents=True, exist_ok=True)
-        texts, cells_meta = {}, {}
+        texts, cells_meta, edge_limits = {}, {}, {}
         for cell in [c for c in CELLS if c in {r.cell for r in chosen}]:
             family, circuit = decks.circuit_of(cell)
             netlist = Path(args.extracted) / f"{cell}.spice"
@@ -876,11 +950,12 @@ def main(argv=None, out=None, execute_run=execute):
             groups = ev.groups(circuit.inputs)
             for phase in phases(circuit):
                 slots = decks.schedule(groups, bench.events, bench.loads, phase)
-                text = decks.deck_text(bench, slots, f"; lead phase {phase}")
+                text = decks.deck_text(bench, slots, f"; lead phase {phase}", edge_share=args.edge_share)
                 texts[(cell, "max_transition", phase)] = text
                 if "sharp" in edges:
                     texts[(cell, "sharp", phase)] = sharpen(text)
-            cells_meta[cell] = (len(events), len(slots), len(SEEDS) * len(edges) * len(phases(circuit)))
+            cells_meta[cell] = (len(events), len(slots), len(seeds) * len(edges) * len(phases(circuit)))
+            edge_limits[cell] = {rail: bench.pins[rail].max_transition_ns for rail in circuit.inputs}
     except (StudyError, decks.DeckError, OSError) as error:
         print(f"spread study: {error}", file=sys.stderr)
         return 1
@@ -902,6 +977,9 @@ def main(argv=None, out=None, execute_run=execute):
 
     records = run_all(chosen, texts, corners, params, init, args, out, execute_run)
     rows = summarise(records, expected=Counter((r.cell, r.corner, r.temp) for r in chosen))
+    if args.edges_inside:
+        for row in rows:
+            row.problems += edge_problems(row, edge_limits[row.cell])
 
     missed = miss_rows(records)
     head = ("cell", "corner", "temp", "seed", "instance", "edge", "phase", "slot", "figure", "value")
@@ -920,6 +998,10 @@ def main(argv=None, out=None, execute_run=execute):
     for row in rows:
         print(f"{row.cell:22} {row.corner} {row.temp:>4} C  ok_share {_share(row):>6}  skew_p99 "
               f"{_ps(row.skew_p99_ps):>5} ps  worst {_ps(row.skew_max_ps):>5} ps  misses {row.misses}", file=out)
+        print("    good a seed: " + ", ".join(f"seed {seed} {good}/{decks.INSTANCES}"
+                                             for seed, good in sorted(row.seeds.items())), file=out)
+        print("    edges at the pins: " + ", ".join(f"{rail} {least * 1e3:.0f}-{greatest * 1e3:.0f} ps"
+                                                   for rail, (least, greatest) in row.pin_edges_ns.items()), file=out)
 
     plots = plot(rows, work, params["skew_bound_ps"])
     wall = time.monotonic() - started
@@ -943,7 +1025,8 @@ def main(argv=None, out=None, execute_run=execute):
             "commit": commit_of(Path.cwd()), "corners": {c: corners[c] for c in names if c in {r.corner for r in chosen}},
             "params": params, "points": sorted({(r.corner, r.temp) for r in chosen},
                                                key=lambda p: (CORNERS.index(p[0]), p[1])),
-            "seeds": SEEDS, "edges": edges, "cells": cells_meta, "reduced": reduced, "comparison": comparison,
+            "seeds": seeds, "edges": edges, "cells": cells_meta, "edge_share": args.edge_share,
+            "edge_limits": edge_limits, "libraries": decks.built_libraries(args.lib), "reduced": reduced, "comparison": comparison,
             "tt": corners["tt"], "wall_s": wall, "span_s": span, "cpu_s": cpu, "compare_cpu_s": compare_cpu,
             "reused": sum(r.reused for r in records), "runs": len(chosen), "workers": args.workers,
             "per_cell": {cell: [r.cpu_s for r in records if r.run.cell == cell and not r.failed]

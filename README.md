@@ -144,7 +144,10 @@ are good, and measures the limits. `--from-json` writes the table from a finishe
 `build/sizing/`, and `doc/sizing-choices.md` records the choices. `make datasheets` writes
 `doc/datasheets/CELL.md` for the four central cells from the Liberty, the table and a signoff run's
 spread figures. `make spread` runs the spread study at every process corner and temperature
-(`doc/spread.md`, about ten CPU hours; `SPREAD_ARGS="--only ..."` for a reduced set).
+(`doc/spread.md`, about ten CPU hours; `SPREAD_ARGS="--only ..."` for a reduced set). `make spread-case`
+runs the same study on cplxor2_dd_1 at tt alone, with six seeds (300 instances) and every pin edge inside the
+tt max_transition, and writes `doc/spread-case.md`. Its missed seeds stand in `signoff/pending` as
+`review:seedN:cplxor2_dd_1-tt` rows until the same seeds pass.
 
 ## Primitives
 
