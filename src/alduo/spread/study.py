@@ -656,8 +656,10 @@ def document(rows, meta):
             "order and draw the same mismatch.",
         ]
     else:
+        driven = ("at the Liberty's max_transition" if meta.get("edge_share", 1.0) == 1.0 else
+                  f"at {meta['edge_share']:g} times the Liberty's max_transition")
         lines += [
-            "The inputs are driven at the Liberty's max_transition, through the bench's own inverter and RC, as "
+            f"The inputs are driven {driven}, through the bench's own inverter and RC, as "
             f"in the CI benches. Decks driven by an ideal source with a {SHARP_NS * 1e3:g} ps (20-80%) edge are "
             "an option (`--edges sharp,max_transition`) that doubles the cost, and they were not run here.",
         ]
@@ -728,8 +730,9 @@ def document(rows, meta):
         lines += [f"- {decks.short_name(r.run.cell)} {r.run.corner} {r.run.temp} C, {r.run.edge} edges, "
                   f"phase {r.run.phase}, seed {r.run.seed}: {r.failed}" for r in failed]
         lines += [f"- {decks.short_name(row.cell)} {row.corner} {row.temp} C: {problem}" for row, problem in problems]
-    lines += ["", "Each missed sample is printed by the command and written to `build/spread/misses.tsv`. "
-              "The skew distributions are plotted in `build/spread/skew_CELL.png`.", ""]
+    work = meta.get("work", "build/spread")
+    lines += ["", f"Each missed sample is printed by the command and written to `{work}/misses.tsv`. "
+              f"The skew distributions are plotted in `{work}/skew_CELL.png`.", ""]
     edges = defaultdict(list)
     for row in rows:
         for edge, (least, greatest) in row.input_edges_ns.items():
@@ -1026,7 +1029,7 @@ def main(argv=None, out=None, execute_run=execute):
             "params": params, "points": sorted({(r.corner, r.temp) for r in chosen},
                                                key=lambda p: (CORNERS.index(p[0]), p[1])),
             "seeds": seeds, "edges": edges, "cells": cells_meta, "edge_share": args.edge_share,
-            "edge_limits": edge_limits, "libraries": decks.built_libraries(args.lib), "reduced": reduced, "comparison": comparison,
+            "edge_limits": edge_limits, "libraries": decks.built_libraries(args.lib), "work": args.work, "reduced": reduced, "comparison": comparison,
             "tt": corners["tt"], "wall_s": wall, "span_s": span, "cpu_s": cpu, "compare_cpu_s": compare_cpu,
             "reused": sum(r.reused for r in records), "runs": len(chosen), "workers": args.workers,
             "per_cell": {cell: [r.cpu_s for r in records if r.run.cell == cell and not r.failed]
