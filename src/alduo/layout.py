@@ -117,12 +117,16 @@ class CellLayout:
         if placed.sd_cols[0] < 2 or placed.sd_cols[-1] > 2 * self.sites - 2:
             raise LayoutError(f"{name}: columns {placed.sd_cols} leave the cell of {self.sites} sites")
         if gate_of is not None:
-            # One poly column serves both devices, as in a static CMOS inverter
-            if gate_of.band != "n" or band != "p" or gate_of.nets["G"] != gate \
-                    or gate_of.gate_cols != placed.gate_cols or gate_of.fet.l != placed.fet.l:
-                raise LayoutError(f"{name}: cannot share the gate of {gate_of.name}")
+            # One poly column serves both devices, as in a static CMOS inverter; a pfet of several
+            # fingers may take them from several nfets below
+            below = gate_of if isinstance(gate_of, (list, tuple)) else [gate_of]
+            shared = sorted(col for other in below for col in other.gate_cols)
+            if any(other.band != "n" or other.nets["G"] != gate or other.fet.l != placed.fet.l
+                   or other.partner is not None for other in below) or band != "p" or shared != placed.gate_cols:
+                raise LayoutError(f"{name}: cannot share the gate of {', '.join(o.name for o in below)}")
             placed.follower = True
-            gate_of.partner = placed
+            for other in below:
+                other.partner = placed
         self.fets.append(placed)
         return placed
 
