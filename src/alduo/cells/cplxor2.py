@@ -9,26 +9,29 @@ FUNCTION = {"X": "A ^ B", "X_N": "!(A ^ B)"}
 LEGAL = "(A ^ A_N) & (B ^ B_N)"
 SIZED = ("stage",)
 PASS_W = 0.65
-SENSE_W = (0.42, 0.84)  # sense inverters, nfet and pfet; the pfet lifts a foot's gate, which sets how late an output falls
+SENSE_W = (0.42, 1.68)  # sense inverters, nfet and pfet
+LVT = "nfet_01v8_lvt"
 
 
 def circuit(drive, sizing):
     sizes = sizing["cplxor2_dd"]
     c = Circuit(f"{PREFIX}cplxor2_dd_{drive}", ["A", "A_N", "B", "B_N"], ["X", "X_N"])
     # Q carries A ^ B and QN its complement, each through an nfet pair steered by B
-    c.add("MPASS1", "nfet_01v8", PASS_W, 0.15, d="Q", g="B_N", s="A")
-    c.add("MPASS2", "nfet_01v8", PASS_W, 0.15, d="Q", g="B", s="A_N")
-    c.add("MPASS3", "nfet_01v8", PASS_W, 0.15, d="QN", g="B_N", s="A_N")
-    c.add("MPASS4", "nfet_01v8", PASS_W, 0.15, d="QN", g="B", s="A")
+    c.add("MPASS1", LVT, PASS_W, 0.15, d="Q", g="B_N", s="A")
+    c.add("MPASS2", LVT, PASS_W, 0.15, d="Q", g="B", s="A_N")
+    c.add("MPASS3", LVT, PASS_W, 0.15, d="QN", g="B_N", s="A_N")
+    c.add("MPASS4", LVT, PASS_W, 0.15, d="QN", g="B", s="A")
     restore_pair(c, "MREST", "Q", "QN", sizes)
 
     # An output falls only once the partner pass node has fallen, so a pass node that rises first, to
-    # VDD - Vtn ahead of its partner, cannot switch its output alone
+    # VDD - Vtn ahead of its partner, cannot switch its output alone. The sense pfet is strong, so that a foot
+    # opens early in its partner's fall, and the stacks are lvt, so that they conduct with their input still
+    # on the plateau; both keep the falling output close to the rising one
     for node, sense in (("Q", "QB"), ("QN", "QNB")):
         c.add(f"MN{sense}", "nfet_01v8", SENSE_W[0], STAGE_L, d=sense, g=node, s="VGND")
         c.add(f"MP{sense}", "pfet_01v8", SENSE_W[1], STAGE_L, d=sense, g=node, s="VPWR")
-    footed_inverter(c, "X", "QN", "QB", "X", sizes["stage"])
-    footed_inverter(c, "XN", "Q", "QNB", "X_N", sizes["stage"])
+    footed_inverter(c, "X", "QN", "QB", "X", sizes["stage"], LVT)
+    footed_inverter(c, "XN", "Q", "QNB", "X_N", sizes["stage"], LVT)
     c.restored = ["Q", "QN", "QB", "QNB"]
     return c
 
