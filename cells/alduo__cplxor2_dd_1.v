@@ -28,13 +28,13 @@ module alduo__cplxor2_dd_1 (
     assign X = (legal === 1'b1) ? (A ^ B) : 1'bx;
     assign X_N = (legal === 1'b1) ? (~(A ^ B)) : 1'bx;
     specify
-        (A => X) = (0.135, 0.161);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N => X) = (0.135, 0.161);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => X) = (0.143, 0.173);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N => X) = (0.143, 0.173);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A => X_N) = (0.131, 0.161);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (A_N => X_N) = (0.131, 0.161);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B => X_N) = (0.139, 0.173);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
-        (B_N => X_N) = (0.139, 0.173);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => X) = (0.126, 0.153);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A_N => X) = (0.126, 0.153);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => X) = (0.135, 0.169);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B_N => X) = (0.135, 0.169);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A => X_N) = (0.119, 0.148);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (A_N => X_N) = (0.119, 0.148);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B => X_N) = (0.129, 0.165);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
+        (B_N => X_N) = (0.129, 0.165);  // cell_rise, cell_fall at 0.1 ns, 3.16 fF
     endspecify
 endmodule

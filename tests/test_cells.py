@@ -138,7 +138,7 @@ def test_schematic_comes_from_the_circuit():
     c = build.FAMILIES["cplxor2_dd"].circuit(1, build.sizing_table())
     text = c.spice()
     assert text.splitlines()[1] == ".subckt alduo__cplxor2_dd_1 A A_N B B_N VGND VNB VPB VPWR X X_N"
-    assert text.count("sky130_fd_pr__") == c.transistors() == 24
+    assert text.count("sky130_fd_pr__") == c.transistors() == 12
 
 
 # NOTCHES

@@ -7,7 +7,6 @@ import sys
 import pytest
 
 from alduo.cells import FAMILIES
-from alduo.cells.common import inverter, restore_pair
 from alduo.circuit import Circuit
 from alduo.size import edit
 from alduo.spread.events import circuit_of
@@ -33,21 +32,12 @@ def load(path, name):
     return module
 
 
-# The case holds the cell as drawn before the redraws, with plain output inverters and the sizes of that time
+# The case holds the cell as drawn before the redraw, so its circuit is built from the sizes of that time
 BEFORE = {"cplxor2_dd": {"model": "pfet_01v8", "w": 0.42, "l": 0.15, "stage": {"wn": 0.65, "wp": 1.0}}}
 
 
 def xor():
-    sizes = BEFORE["cplxor2_dd"]
-    c = Circuit("alduo__cplxor2_dd_1", ["A", "A_N", "B", "B_N"], ["X", "X_N"])
-    for name, d, g, s in (("MPASS1", "Q", "B_N", "A"), ("MPASS2", "Q", "B", "A_N"), ("MPASS3", "QN", "B_N", "A_N"),
-                          ("MPASS4", "QN", "B", "A")):
-        c.add(name, "nfet_01v8", 0.65, 0.15, d=d, g=g, s=s)
-    restore_pair(c, "MREST", "Q", "QN", sizes)
-    inverter(c, "X", "QN", "X", sizes["stage"])
-    inverter(c, "XN", "Q", "X_N", sizes["stage"])
-    c.restored = ["Q", "QN"]
-    return c
+    return FAMILIES["cplxor2_dd"].circuit(1, BEFORE)
 
 
 BEFORE_SD = {"fa_sd": {"model": "pfet_01v8", "w": 0.42, "l": 0.15, "stage": {"wn": 0.65, "wp": 0.84},
@@ -177,7 +167,7 @@ def check_refuses_bad_sizes(module):
 
 
 def check_devices_of_the_circuits(module):
-    expected = {"alduo__cplxor2_dd_1": ({"MREST1", "MREST2"}, {"MNX0", "MNX1", "MPX", "MNXN0", "MNXN1", "MPXN"}),
+    expected = {"alduo__cplxor2_dd_1": ({"MREST1", "MREST2"}, {"MNX", "MPX", "MNXN", "MPXN"}),
                 "alduo__fa_dd_1": ({"MRH1", "MRH2", "MRS1", "MRS2", "MRK1", "MRK2"},
                                    {"MNS", "MPS", "MNSN", "MPSN", "MNCO", "MPCO", "MNCON", "MPCON"})}
     expected["alduo__fa_sd_1"] = expected["alduo__fa_dd_1"]    # its input inverters stay out, B_N's pfet too
@@ -185,17 +175,6 @@ def check_devices_of_the_circuits(module):
         circuit = circuit_of(name)[1]
         assert {d.name for d in module.restoring(circuit)} == pull_ups, name
         assert {d.name for d in module.output_stage(circuit)} == outputs, name
-
-
-def check_footed_stage(module):
-    """A footed stage is found and never resized; the plain stages are not taken for one."""
-    footed = circuit_of("alduo__cplxor2_dd_1")[1]
-    assert module.footed(footed)
-    for plain in (xor(), adder(), circuit_of("alduo__fa_dd_1")[1], circuit_of("alduo__fa_sd_1")[1]):
-        assert not module.footed(plain)
-    for sizes in ({"nfet": module.Size(1.3)}, {"pfet": module.Size(1.26)}):
-        with pytest.raises(module.NetlistError, match="footed"):
-            module.edit(XOR, footed, **sizes)
 
 
 def check_resizes_the_pass_nfets(module):
@@ -291,7 +270,7 @@ def check_fingers_share_the_width(module):
     at = next(k for k, line in enumerate(lines) if line.startswith("X2a "))
     lines.insert(at + 1, lines[at].replace("X2a ", "X2b ", 1))
     text = "\n".join(lines) + "\n"
-    circuit = xor()
+    circuit = FAMILIES["cplxor2_dd"].circuit(1, BEFORE)
     circuit.devices = [d if d.name != "MREST2" else type(d)(d.name, d.model, d.w, d.l, 2, d.d, d.g, d.s)
                        for d in circuit.devices]
     wide = module.edit(text, circuit, restore=module.Size(1.26))
@@ -306,7 +285,7 @@ CHECKS = [check_fingers_share_the_width, check_resizes_the_pull_ups, check_resiz
           check_refuses_a_missing_pull_up, check_garbled_netlists_fail, check_refuses_bad_sizes,
           check_devices_of_the_circuits, check_rename, check_resizes_the_pass_nfets, check_resizes_the_input_inverters,
           check_refuses_a_missing_pass_nfet_or_inverter, check_refuses_a_device_in_two_groups,
-          check_pass_and_inverters_of_the_circuits, check_footed_stage]
+          check_pass_and_inverters_of_the_circuits]
 
 
 @pytest.mark.parametrize("check", CHECKS, ids=lambda c: c.__name__)
@@ -325,16 +304,15 @@ def test_extracted_cells_have_every_device(name):
     circuit = circuit_of(name)[1]
     inverters = edit.input_inverters(circuit)
     sizes = {"input_nfet": edit.Size(1.5), "input_pfet": edit.Size(2.1)} if inverters else {}
-    stage = {} if edit.footed(circuit) else {"nfet": edit.Size(1.0), "pfet": edit.Size(0.55)}
     result = edit.edit(text, circuit, restore=edit.Size(0.84, 0.15, "pfet_01v8_hvt"),
-                       pass_nfet=edit.Size(0.65), **stage, **sizes)
+                       nfet=edit.Size(1.0), pfet=edit.Size(0.55), pass_nfet=edit.Size(0.65), **sizes)
     passes = {"alduo__cplxor2_dd_1": 4, "alduo__fa_dd_1": 12, "alduo__fa_sd_1": 12}[name]
     assert len(edit.pass_nfets(circuit)) == passes and len(inverters) == (6 if name == "alduo__fa_sd_1" else 0)
     assert kept_apart_from(text, result.text, set(result.changed))
 
     # Whole width of each edited device, summed over the finger lines left in
     netlist = edit.parse(text)
-    wanted = [(edit.restoring(circuit), {"p": 0.84}), (edit.output_stage(circuit) if stage else [], {"n": 1.0, "p": 0.55}),
+    wanted = [(edit.restoring(circuit), {"p": 0.84}), (edit.output_stage(circuit), {"n": 1.0, "p": 0.55}),
               (edit.pass_nfets(circuit), {"n": 0.65}), (inverters, {"n": 1.5, "p": 2.1})]
     for devices, widths in wanted:
         if not devices:

@@ -227,7 +227,7 @@ def test_table_round_trip():
     read = tomllib.loads(text)
     entry = read["cplxor2_dd"]
     assert (entry["w"], entry["base_w"], entry["margin_w"]) == (0.945, 0.42, 0.525)
-    assert entry["stage"] == {"wn": design.stage[0], "wp": design.stage[1]} and entry["model"] == design.model
+    assert entry["stage"] == {"wn": 0.65, "wp": 1.68} and entry["model"] == "pfet_01v8"
     assert entry["event"] == [{"pin": "A", "direction": "rise", "state": {"B": 0}}]
     assert read["fa_sd"] == table["fa_sd"]
     limits = grid.sizing_limits(read, "cplxor2_dd")
@@ -248,18 +248,6 @@ def test_input_inverters_must_match_the_table():
     wider = search.Design("fa_sd", "pfet_01v8", 0.15, (1.5, 2.1), (1.5, 2.5))
     with pytest.raises(search.NetlistError, match="MPIA is 2.1 um wide, not the table's 2.5 um"):
         search.check_inputs(netlist.read_text(), circuit, wider)
-
-
-def test_a_footed_stage_must_match_the_table():
-    _, circuit = search.decks.circuit_of("alduo__cplxor2_dd_1")
-    drawn = search.cells.sizing_table()["cplxor2_dd"]["stage"]
-    search.check_stage(circuit, search.Design("cplxor2_dd", "pfet_01v8", 0.15, (drawn["wn"], drawn["wp"])))
-    for stage in ((drawn["wn"], drawn["wp"] + 0.42), (drawn["wn"] + 0.42, drawn["wp"])):
-        with pytest.raises(search.NetlistError, match="must be redrawn"):
-            search.check_stage(circuit, search.Design("cplxor2_dd", "pfet_01v8", 0.15, stage))
-    # A plain stage is resized by the editor, so any table stage stands
-    _, adder = search.decks.circuit_of("alduo__fa_dd_1")
-    search.check_stage(adder, search.Design("fa_dd", "pfet_01v8", 0.15, (2.0, 2.5)))
 
 
 # COMMAND

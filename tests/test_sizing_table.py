@@ -156,12 +156,11 @@ def test_a_width_that_no_finger_count_splits_is_refused(widths, most):
 
 # RECIPES HOLD NO SIZE OF THEIR OWN
 OTHER = {
-    "cplxor2_dd": dict(model="pfet_01v8_hvt", w=0.84, l=0.18, stage={"wn": 1.0, "wp": 0.84}),
+    "cplxor2_dd": dict(model="pfet_01v8_hvt", w=0.84, l=0.18, stage={"wn": 1.3, "wp": 0.84}),
     "fa_dd": dict(model="pfet_01v8_hvt", w=1.68, l=0.18, stage={"wn": 0.65, "wp": 0.84}),
     "fa_sd": dict(model="pfet_01v8", w=0.63, l=0.2, stage={"wn": 1.3, "wp": 2.0}, inputs={"wn": 1.0, "wp": 1.26}),
 }
 PASS_NFETS = ("MPASS", "MH", "MK", "MS")
-SENSE = ("MNQB", "MPQB", "MNQNB", "MPQNB")      # cplxor2_dd's sense inverters, sized in its circuit
 
 
 def _totals(circuit):
@@ -173,15 +172,7 @@ def _expected(name, sizes):
     for prefix in ("MREST", "MRH", "MRS", "MRK"):
         for k in (1, 2):
             rows[f"{prefix}{k}"] = (sizes["model"], sizes["w"], sizes["l"])
-    if name == "cplxor2_dd":
-        # Footed stacks: each finger of the stage's nfet is an input nfet over a foot nfet of its own
-        count, (wn, _) = common.fingers([("n", sizes["stage"]["wn"]), ("p", sizes["stage"]["wp"])])
-        for out in ("X", "XN"):
-            for k in range(count):
-                rows[f"MN{out}{k}"] = rows[f"MF{out}{k}"] = ("nfet_01v8_lvt", wn, 0.15)
-            rows[f"MP{out}"] = ("pfet_01v8", sizes["stage"]["wp"], 0.15)
-        return rows
-    stage = {"fa_dd": ("S", "SN", "CO", "CON"), "fa_sd": ("S", "SN", "CO", "CON")}[name]
+    stage = {"cplxor2_dd": ("X", "XN"), "fa_dd": ("S", "SN", "CO", "CON"), "fa_sd": ("S", "SN", "CO", "CON")}[name]
     pairs = [(inv, sizes["stage"]) for inv in stage]
     if name == "fa_sd":
         pairs += [(inv, sizes["inputs"]) for inv in ("IA", "IB", "ICI")]
@@ -198,8 +189,8 @@ def test_every_sized_device_takes_the_table(name):
     expected = _expected(name, OTHER[name])
     drawn = {k: v for k, v in totals.items() if k in expected}
     assert drawn == {k: v for k, v in expected.items() if k in totals}
-    rest = [k for k in totals if k not in expected and k not in SENSE]
-    assert rest and all(k.startswith(PASS_NFETS) and totals[k][0].startswith("nfet_01v8") for k in rest)
+    rest = [k for k in totals if k not in expected]
+    assert rest and all(k.startswith(PASS_NFETS) and totals[k][0] == "nfet_01v8" for k in rest)
 
 
 @pytest.mark.parametrize("name", list(OTHER))
@@ -207,7 +198,7 @@ def test_only_the_pass_nfets_keep_their_size_over_two_tables(name):
     first = _totals(build.FAMILIES[name].circuit(1, build.sizing_table()))
     second = _totals(build.FAMILIES[name].circuit(1, OTHER))
     kept = {k for k in first if first[k] == second[k]}
-    assert kept and all(k.startswith(PASS_NFETS) or k in SENSE for k in kept)
+    assert kept and all(k.startswith(PASS_NFETS) for k in kept)
 
 
 def test_the_drawn_devices_follow_the_table():
@@ -216,5 +207,5 @@ def test_the_drawn_devices_follow_the_table():
     _, circuit, layout = build.build("cplxor2_dd", None, backend.get("gdstk"), table)
     drawn = {p.name: (p.fet.model, p.fet.w * p.fet.fingers, p.fet.l) for p in layout.fets}
     assert drawn["MREST1"] == drawn["MREST2"] == ("pfet_01v8_hvt", 1680, 150)
-    assert drawn["MNX0"] == drawn["MFX1"] == ("nfet_01v8_lvt", 650, 150) and drawn["MPXN"] == ("pfet_01v8", 1680, 150)
+    assert drawn["MNX"] == ("nfet_01v8", 1300, 150) and drawn["MPXN"] == ("pfet_01v8", 1680, 150)
     assert any(r.layer == "hvtp" for r in layout.shapes.rects)

@@ -99,8 +99,6 @@ def _xor_rise(module, folder, q_top=VDD, x_top=VDD, x_n_bottom=0.0):
     inputs = {"A": ramp(time, 1.1e-9, 3.6e-9, 0.0, VDD), "A_N": ramp(time, 1.0e-9, 3.5e-9, VDD, 0.0)}
     nodes = {"Q": ramp(time, 2.0e-9, 2.0e-9 + 1e-9 * q_top / VDD, 0.0, q_top),
              "QN": ramp(time, 2.0e-9, 2.5e-9, VDD, 0.0),
-             "QB": ramp(time, 2.0e-9, 2.3e-9, VDD, 0.0),
-             "QNB": ramp(time, 2.1e-9, 2.4e-9, 0.0, VDD),
              "X": ramp(time, 2.5e-9, 2.5e-9 + 0.2e-9 * x_top / VDD, 0.0, x_top),
              "X_N": ramp(time, 2.6e-9, 2.8e-9, VDD, x_n_bottom)}
     return module.event_figures(cell, VDD, LEVEL, time, nodes, inputs, event, 1.0e-9, 7e-9)
@@ -128,8 +126,7 @@ def _adder_nodes(values):
 
 def check_node_levels(module, folder):
     expected = {
-        "alduo__cplxor2_dd_1": lambda v: {"Q": v["A"] ^ v["B"], "QN": 1 - (v["A"] ^ v["B"]),
-                                          "QB": 1 - (v["A"] ^ v["B"]), "QNB": v["A"] ^ v["B"]},
+        "alduo__cplxor2_dd_1": lambda v: {"Q": v["A"] ^ v["B"], "QN": 1 - (v["A"] ^ v["B"])},
         "alduo__fa_dd_1": _adder_nodes,
         "alduo__fa_sd_1": lambda v: dict(_adder_nodes(v), B_N=1 - v["B"]),
         "alduo__buf_8": lambda v: {"XB": 1 - v["A"]},

@@ -117,16 +117,12 @@ class CellLayout:
         if placed.sd_cols[0] < 2 or placed.sd_cols[-1] > 2 * self.sites - 2:
             raise LayoutError(f"{name}: columns {placed.sd_cols} leave the cell of {self.sites} sites")
         if gate_of is not None:
-            # One poly column serves both devices, as in a static CMOS inverter; a pfet of several
-            # fingers may take them from several nfets below
-            below = gate_of if isinstance(gate_of, (list, tuple)) else [gate_of]
-            shared = sorted(col for other in below for col in other.gate_cols)
-            if any(other.band != "n" or other.nets["G"] != gate or other.fet.l != placed.fet.l
-                   or other.partner is not None for other in below) or band != "p" or shared != placed.gate_cols:
-                raise LayoutError(f"{name}: cannot share the gate of {', '.join(o.name for o in below)}")
+            # One poly column serves both devices, as in a static CMOS inverter
+            if gate_of.band != "n" or band != "p" or gate_of.nets["G"] != gate \
+                    or gate_of.gate_cols != placed.gate_cols or gate_of.fet.l != placed.fet.l:
+                raise LayoutError(f"{name}: cannot share the gate of {gate_of.name}")
             placed.follower = True
-            for other in below:
-                other.partner = placed
+            gate_of.partner = placed
         self.fets.append(placed)
         return placed
 
@@ -587,7 +583,6 @@ class CellLayout:
             for r in placed.fet.shapes.rects:
                 if r.layer == "poly":
                     s.add(r.moved(placed.x0, placed.y0))
-        s.extend(self._join_thresholds())
         for placed, poly in placed_poly:
             s.extend(poly)
             for r in self.backend.poly_contact(col_x(placed.pad_col), row_y(placed.pad_row)):
@@ -635,25 +630,6 @@ class CellLayout:
         s.add(Rect("prboundary", 0, 0, width, height))
         self._labels()
         return s
-
-    def _join_thresholds(self):
-        """lvtn or hvtp of two devices closer than the layer's spacing, joined over the gap between them.
-
-        A gap that holds a gate of another flavour cannot be joined, so it is refused."""
-        fills = []
-        for layer in ("lvtn", "hvtp"):
-            pieces = [r.moved(p.x0, p.y0) for p in self.fets for r in p.fet.shapes.rects if r.layer == layer]
-            for fill in _close_notches(pieces, tech.RULES[tech.SPACING[layer]]):
-                for placed in self.fets:
-                    if (tech.MODELS[placed.fet.model]["vt"] or (None,))[0] == layer:
-                        continue
-                    lo, hi = placed.diff_y
-                    for k in range(placed.fet.fingers):
-                        x0, x1 = placed.fet.gate_span(k)
-                        if x0 + placed.x0 < fill.x1 and fill.x0 < x1 + placed.x0 and lo < fill.y1 and fill.y0 < hi:
-                            raise LayoutError(f"{self.name}: {layer} of two devices cannot be joined across {placed.name}")
-                fills.append(fill)
-        return fills
 
     def _draw_npc(self, placed_poly):
         rows = sorted({p.pad_row for p, _ in placed_poly})

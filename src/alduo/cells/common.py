@@ -48,20 +48,6 @@ def inverter(circuit, name, inp, out, widths):
     circuit.add(f"MP{name}", "pfet_01v8", wp, STAGE_L, d=out, g=inp, s="VPWR", fingers=count)
 
 
-def footed_inverter(circuit, name, inp, foot, out, widths, nfet="nfet_01v8"):
-    """An inverter whose pull-down is footed by an nfet on `foot`, so the output falls only while foot is high.
-
-    Each finger of the pull-down is a stack of its own, input nfet on the output and foot nfet on VGND, both at
-    wn; the pfet is split alike.
-    """
-    count, (wn, wp) = fingers([("n", widths["wn"]), ("p", widths["wp"])])
-    for k in range(count):
-        inner = f"{out}_F{k}"
-        circuit.add(f"MN{name}{k}", nfet, wn, STAGE_L, d=out, g=inp, s=inner)
-        circuit.add(f"MF{name}{k}", nfet, wn, STAGE_L, d=inner, g=foot, s="VGND")
-    circuit.add(f"MP{name}", "pfet_01v8", wp, STAGE_L, d=out, g=inp, s="VPWR", fingers=count)
-
-
 # PLACEMENT
 def chain(lay, circuit, band, first_col, start_net, steps, gates_from=None):
     """Place devices in one diffusion: each step is (device name, net on its far side).

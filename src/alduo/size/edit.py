@@ -137,12 +137,6 @@ def output_stage(circuit):
     return [d for d in circuit.devices if d.d in outputs or d.s in outputs]
 
 
-def footed(circuit):
-    """True where an output's pull-down is a stack, whose devices the editor cannot size as one inverter."""
-    supplies, outputs = set(circuit.supplies), set(circuit.outputs)
-    return any(d.d in outputs and d.s not in supplies | outputs for d in output_stage(circuit))
-
-
 def input_inverters(circuit):
     """The devices whose gate is an input and whose drain is that input's _N net (fa_sd_1's IA, IB, ICI)."""
     inputs = set(circuit.inputs)
@@ -261,8 +255,6 @@ def edit(text, circuit, restore=None, nfet=None, pfet=None, name=None, pass_nfet
     if netlist.name != circuit.name:
         raise NetlistError(f"the netlist holds {netlist.name}, not {circuit.name}")
     plan = {}
-    if (nfet is not None or pfet is not None) and footed(circuit):
-        raise NetlistError(f"{circuit.name} has a footed output stage, which the editor does not resize")
     if restore is not None:
         _plan(plan, netlist, circuit, restoring(circuit), {"p": restore}, "restoring pfets")
     if nfet is not None or pfet is not None:

@@ -24,7 +24,7 @@ from alduo.spread import deck as decks, post, study
 
 from . import reproduce
 from .bench import BenchError, cell_of, simulate_all, variant
-from .edit import NetlistError, Size, edit, footed, locate, parse
+from .edit import NetlistError, Size, edit, locate, parse
 
 CELLS = {"alduo__cplxor2_dd_1": "cplxor2_dd", "alduo__fa_dd_1": "fa_dd", "alduo__fa_sd_1": "fa_sd"}
 FAMILY_ORDER = ("cplxor2_dd", "fa_dd", "fa_sd")
@@ -383,12 +383,10 @@ class Runner:
         """An edited copy of the extracted cell at the width, named by its content."""
         source = self.source.read_text()
         design = self.design
-        stage = None if footed(self.circuit) else (Size(design.stage[0]), Size(design.stage[1]))
         try:
             edited = edit(source, self.circuit, restore=Size(width, design.l, design.model),
-                          nfet=stage and stage[0], pfet=stage and stage[1])
+                          nfet=Size(design.stage[0]), pfet=Size(design.stage[1]))
             check_inputs(source, self.circuit, design)
-            check_stage(self.circuit, design)
         except NetlistError as error:
             raise SizeError(f"{self.source}: {error}") from None
         digest = hashlib.sha256(edited.text.encode()).hexdigest()[:12]
@@ -440,18 +438,6 @@ class Runner:
             self.cpu_s += item.cpu_s
             self.cpu_reused_s += item.cpu_s if item.reused else 0.0
         return found
-
-
-def check_stage(circuit, design):
-    """A footed output stage is drawn as stacks that the editor does not resize, so the cell must have been
-    drawn with the table's stage."""
-    if not footed(circuit):
-        return
-    drawn = cells.sizing_table()[CELLS[circuit.name]]["stage"]
-    if (drawn["wn"], drawn["wp"]) != tuple(design.stage):
-        raise NetlistError(f"{circuit.name} is drawn with the footed stage {drawn['wn']:g}/{drawn['wp']:g} um, not the "
-                           f"table's {design.stage[0]:g}/{design.stage[1]:g} um; the editor does not resize a footed "
-                           "stage, so the cell must be redrawn first")
 
 
 def check_inputs(text, circuit, design):

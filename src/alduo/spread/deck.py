@@ -48,7 +48,7 @@ DRIVER_OHMS = 100.0         # the inverter's own resistance, roughly, at tt and 
 
 # Restored nodes as functions of the inputs, one table a cell
 RESTORED_LOGIC = {
-    "alduo__cplxor2_dd_1": {"Q": "A ^ B", "QN": "!(A ^ B)", "QB": "!(A ^ B)", "QNB": "A ^ B"},
+    "alduo__cplxor2_dd_1": {"Q": "A ^ B", "QN": "!(A ^ B)"},
     "alduo__fa_dd_1": {"H": "A ^ B", "H_N": "!(A ^ B)", "SX": "A ^ B ^ CI", "SX_N": "!(A ^ B ^ CI)",
                        "KX": "(A & B) | (A & CI) | (B & CI)", "KX_N": "!((A & B) | (A & CI) | (B & CI))"},
     "alduo__buf_8": {"XB": "!A"},

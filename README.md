@@ -59,7 +59,7 @@ printed.
 
 | cell | function | width (um) | area (um2) | transistors |
 |---|---|---|---|---|
-| alduo__cplxor2_dd_1 | X = A ^ B, X_N = !X, dual-rail inputs | 9.20 | 50.05 | 20 |
+| alduo__cplxor2_dd_1 | X = A ^ B, X_N = !X, dual-rail inputs | 5.06 | 27.53 | 10 |
 | alduo__fa_sd_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), single-rail inputs, dual-rail outputs | 23.46 | 127.62 | 32 |
 | alduo__fa_dd_1 | as fa_sd_1, dual-rail inputs | 12.42 | 67.56 | 26 |
 | alduo__buf_8 | X = A | 5.52 | 30.03 | 16 |
@@ -132,9 +132,7 @@ mismatch. `doc/spread-bench.md` gives the method, the figures and the cost.
 inverters (`stage`) and, for fa_sd, its input inverters (`inputs`), with the pin limits per corner
 (`[FAMILY.limits.CORNER]`: max_transition, max_capacitance, min_capacitance) that the Liberty and the
 spread benches take. The recipes hold only the pass nfet widths (cplxor2_dd 0.65 um, fa_dd 0.5 um,
-fa_sd 0.6 um), cplxor2_dd's sense inverters (0.42/1.68 um) and buf_8's two stages, which the study does
-not vary. cplxor2_dd draws each output's pull-down as stacks footed by the inverse of the partner pass node
-(`stage` gives the stacks' total nfet width and the pfet), so the study's editor does not resize that stage. `alduo size CELL` (`make size`) is the
+fa_sd 0.6 um) and buf_8's two stages, which the study does not vary. `alduo size CELL` (`make size`) is the
 sizing study: on the extracted netlist, edited to each trial width, it runs the spread bench without
 mismatch for the base point at ss and then with 100 mismatch instances at tt and ss until at least 99
 are good, and measures the limits. `--from-json` writes the table from a finished run's report.

@@ -19,14 +19,10 @@ neither list.
 
 | cell | restored nodes | inner pass-tree nodes |
 |---|---|---|
-| alduo__cplxor2_dd_1 | Q, QN, QB, QNB | none |
+| alduo__cplxor2_dd_1 | Q, QN | none |
 | alduo__fa_dd_1 | H, H_N, SX, SX_N, KX, KX_N | none |
 | alduo__fa_sd_1 | H, H_N, SX, SX_N, KX, KX_N, B_N | none |
 | alduo__buf_8 | XB | none |
-
-QB and QNB are cplxor2_dd_1's sense inverters, which gate the feet of the output stacks. Each stack's
-inner node feeds only a source and a drain and is driven by an nfet from a full-swing gate, so it is in
-neither list.
 
 The full adders have no inner pass-tree node. The half sum H = A ^ B is itself restored by a
 cross-coupled pfet pair, because it steers the sum (SX = H ^ CI) and carry (KX = H ? CI : A) pass
