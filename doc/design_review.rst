@@ -96,8 +96,8 @@ The cases were found by reading the plan. The status column gives what was done 
      - what covers it
    * - R2-1
      - A dual-rail input whose rails arrive 100 ps apart leaves the cell with more than 100 ps of rail skew, so a chain breaks the bound.
-     - wrong for cplxor2_dd_1 as run, listed for the rest
-     - Schematic runs of cplxor2_dd_1 at tt and ss (``studies/issue5/run.sh``, doc/issue5-cases.md) gave at most 53 ps of output skew for 100 ps of input skew in either order, because the early rail's node waits for the late one. Mismatch, layout and the other cells are not run, so the spread bench must still skew every input pair with each rail leading in turn (``brief:case:input-skew``).
+     - holds for cplxor2_dd_1 at tt, listed
+     - ``make spread-case`` (doc/spread-case.md) gives 294 of 300 good at tt, skews up to 137 ps after an A edge whose rising rail leads, listed as ``review:seed1`` to ``seed4``; other cells ``brief:case:input-skew``.
    * - R2-2
      - Functional models that read only true rails let a generator that wires a complement pin to the true net pass every check.
      - fixed in the models, generator test listed

@@ -13,30 +13,39 @@ from conftest import ROOT
 
 PATCH = ROOT / "tests" / "faults" / "weak_restore.patch"
 BENCH = "spread_cplxor2_dd_1"
-NEEDED = 0.99                   # the row's min, as a mean of its samples
+ROW = "cplxor2_dd_1-good"
 SAMPLES = 2
 COPIED = ("src", "sizing", "signoff", "cells", "lef", "benches", "pyproject.toml")
 
 
-def ok_shares(text):
-    found = [float(value) for value in re.findall(r"^\s*ok_share\s*=\s*([0-9.eE+-]+)\s*$", text, re.M)]
-    if len(found) != SAMPLES:
-        raise AssertionError(f"signoff sim printed {len(found)} ok_share figures, not {SAMPLES}:\n{text[-2000:]}")
-    return found
+def tt_item(text):
+    """The row's verdict, mean and limit at tt from signoff sim's output, which must hold exactly one."""
+    found = re.findall(rf"^row {re.escape(ROW)}, (met|missed): ([0-9.eE+-]+) share of instances "
+                       rf"\(at least ([0-9.eE+-]+)\) at tt, mean of (\d+) samples$", text, re.M)
+    if len(found) != 1:
+        raise AssertionError(f"signoff sim printed {len(found)} tt items of {ROW}, not one:\n{text[-2000:]}")
+    verdict, mean, least, samples = found[0]
+    if int(samples) != SAMPLES:
+        raise AssertionError(f"the tt item is a mean of {samples} samples, not {SAMPLES}")
+    return verdict == "met", float(mean), float(least)
 
 
-def test_ok_shares_are_read():
-    assert ok_shares("ok_share = 1\nskew_p99_ps = 60\nok_share = 0.98\n") == [1.0, 0.98]
-    for broken in ("ok_share = 1\n", "ok_share = one\nok_share = 1\n", ""):
+def test_the_tt_item_is_read():
+    line = "row cplxor2_dd_1-good, {}: {} share of instances (at least 0.99) at tt, mean of 2 samples\n"
+    assert tt_item("other text\n" + line.format("met", "1")) == (True, 1.0, 0.99)
+    assert tt_item(line.format("missed", "0.97")) == (False, 0.97, 0.99)
+    for broken in ("", line.format("met", "one"), line.format("met", "1") * 2,
+                   line.format("met", "1").replace("at tt", "at ss"),
+                   line.format("met", "1").replace("mean of 2", "mean of 3")):
         with pytest.raises(AssertionError):
-            ok_shares(broken)
+            tt_item(broken)
 
 
 # Listed miss: cplxor2_dd_1's tt item is itself marginal at the chosen width (0.99), because a few mismatch
-# instances let A's 100 ps rail skew through whatever the pull-up width; at 1.05, 1.26 and 1.365 um the patched
-# copy gave 0.97, 0.98 and 0.98 at tt, so no narrower pull-up was found that loses at ss alone.
+# instances let A's 100 ps rail skew through whatever the pull-up width; at 1.05 um the patched copy gives 0.95
+# at tt (0.94 and 0.96), and at 1.26 and 1.365 um it gave 0.98, so no narrower pull-up loses at ss alone.
 @pytest.mark.xfail(strict=True, reason="the tt item of cplxor2_dd_1-good is marginal (0.99 at 1.47 um) and "
-                                       "misses on the patched copy too (0.97 at 1.05 um)")
+                                       "misses on the patched copy too (0.95 at 1.05 um)")
 def test_weak_restore_passes_at_tt(tmp_path):
     for tool in ("signoff", "patch", "magic"):
         if shutil.which(tool) is None:
@@ -61,6 +70,7 @@ def test_weak_restore_passes_at_tt(tmp_path):
 
     run = subprocess.run(["signoff", "sim", "signoff/alduo.toml", BENCH, "--corner", "tt",
                           "--samples", str(SAMPLES)], cwd=copy, capture_output=True, text=True, timeout=1800)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    shares = ok_shares(run.stdout)
-    assert sum(shares) / len(shares) >= NEEDED, shares
+    # signoff sim exits 1 where a row is missed, and its row line says so
+    assert run.returncode in (0, 1), run.stdout[-2000:] + run.stderr[-2000:]
+    met, mean, least = tt_item(run.stdout)
+    assert met and mean >= least, (mean, least)
