@@ -21,6 +21,10 @@ CORNERS = ("tt", "ss")
 POINT_NS = 0.5
 POINT_FF = 5.0
 SPREAD_COMMAND = "make spread"
+# What runs of make spread found at points that the signoff rows do not cover, by cell
+FOUND_ELSEWHERE = {
+    "cplxor2_dd_1": "At ff, -40 C, and at sf, the cell fails the skew bound at min_capacitance.",
+}
 SPREAD_COLUMNS = ["cell", "corner", "temp_c", "ok_share", "skew_p99_ps"]
 CORNER_PARAMS = ("skew_bound_ps", "restore_window_ns", "restore_level")
 POWER_UNITS = {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3}
@@ -635,6 +639,8 @@ def restore_section(sheet, run, run_commit):
     if sheet.other_corners is None:
         lines += [f"Only tt and ss were measured. `{SPREAD_COMMAND}` gives ff, sf and fs and the "
                   "temperatures -40, 25 and 100 C.", ""]
+        if sheet.cell in FOUND_ELSEWHERE:
+            lines += [FOUND_ELSEWHERE[sheet.cell], ""]
     else:
         lines += ["From the spread study's summary:", ""]
         lines += ["| corner | temperature (C) | ok_share | skew_p99_ps |", "|---|---|---|---|"]

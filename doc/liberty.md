@@ -75,17 +75,7 @@ operating point in every legal input state (all states up to 8), at ngspice's de
 
 ## Figures of the central cells
 
-From the committed Liberty, made by `make lib` on the tree of commit 34cdd65 (8 cores). The
-worst delay is the largest cell_rise or cell_fall of any arc at a 500 ps input and 5 fF on each
-output (interpolated in load). The energy is the mean of the reference events at 500 ps and the
-load point nearest 5 fF (5.85 fF, buf_8 7.07 fF), from `*.events.json`.
-
-| cell | worst delay tt (ps) | worst delay ss (ps) | energy tt (fJ an event) | energy ss (fJ an event) | leakage tt (nW) | leakage ss (nW) |
-|---|---|---|---|---|---|---|
-| alduo__cplxor2_dd_1 | 321 | 482 | 30.8 | 20.2 | 0.55 | 0.019 |
-| alduo__fa_sd_1 | 653 | 1024 | 94.9 | 71.9 | 1.47 | 0.060 |
-| alduo__fa_dd_1 | 589 | 926 | 75.1 | 51.9 | 0.89 | 0.052 |
-| alduo__buf_8 | 215 | 370 | 61.5 | 41.4 | 2.29 | 0.022 |
+Each central cell's datasheet gives its worst delay, energy and leakage, read from the committed Liberty.
 
 `studies/char_cross/run.py` compares the figures that signoff does not re-simulate with decks of
 its own (`doc/char-cross.md`).
