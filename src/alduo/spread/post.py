@@ -188,7 +188,7 @@ def analyse(header, slots, vectors, limits):
             raise PostError(f"{key} is not a finite waveform on the time axis")
         return values
 
-    misses, worst_skews, restores, edges, input_skews = [], [], [], [], []
+    misses, worst_skews, restores, input_skews = [], [], [], []
     delays, measured, pin_edges = {}, {}, {}
     bad = set()
     for instance in range(count):
@@ -216,7 +216,6 @@ def analyse(header, slots, vectors, limits):
                 crossings[rail] = found
                 slew = edge_20_80(time, values, vdd, rail_rising, start, stop)
                 if slew is not None:
-                    edges.append(slew * 1e9)
                     pin_edges.setdefault(rail, []).append(slew * 1e9)
             if len(crossings) == 2:
                 input_skews.append(abs(crossings[pin] - crossings[by_pin[pin]]) * 1e12)
@@ -274,6 +273,7 @@ def analyse(header, slots, vectors, limits):
             worst_skews.append(worst)
 
     spreads = [max(values) - min(values) for values in delays.values() if len(values) >= 2]
+    edges = [edge for rail in pin_edges.values() for edge in rail]
     return Result(count, count - len(bad), misses, worst_skews, restores, spreads, edges, input_skews, measured,
                   pin_edges_ns=pin_edges)
 

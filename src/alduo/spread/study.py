@@ -748,7 +748,7 @@ def document(rows, meta):
               f"the Liberty files read ({libraries or 'none'}).", ""]
     seeded = [row for row in rows if row.seeds]
     if seeded:
-        lines += ["Good instances of each seed, out of 50:", "",
+        lines += [f"Good instances of each seed, out of {decks.INSTANCES}:", "",
                   "| cell | corner | temp (C) | " + " | ".join(f"seed {s}" for s in meta["seeds"]) + " |",
                   "|---|---|---|" + "---|" * len(meta["seeds"])]
         for row in seeded:
@@ -1029,7 +1029,8 @@ def main(argv=None, out=None, execute_run=execute):
             "params": params, "points": sorted({(r.corner, r.temp) for r in chosen},
                                                key=lambda p: (CORNERS.index(p[0]), p[1])),
             "seeds": seeds, "edges": edges, "cells": cells_meta, "edge_share": args.edge_share,
-            "edge_limits": edge_limits, "libraries": decks.built_libraries(args.lib), "work": args.work, "reduced": reduced, "comparison": comparison,
+            "edge_limits": edge_limits, "libraries": decks.built_libraries(args.lib), "work": args.work,
+            "reduced": reduced, "comparison": comparison,
             "tt": corners["tt"], "wall_s": wall, "span_s": span, "cpu_s": cpu, "compare_cpu_s": compare_cpu,
             "reused": sum(r.reused for r in records), "runs": len(chosen), "workers": args.workers,
             "per_cell": {cell: [r.cpu_s for r in records if r.run.cell == cell and not r.failed]
