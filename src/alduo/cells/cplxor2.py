@@ -2,31 +2,24 @@
 
 from ..circuit import Circuit, PREFIX
 from ..layout import CellLayout
-from .common import inverter, restore_pair, row
+from .common import GAP, inverter, restore_pair, row
 
 DRIVES = (1,)
 FUNCTION = {"X": "A ^ B", "X_N": "!(A ^ B)"}
 LEGAL = "(A ^ A_N) & (B ^ B_N)"
 SIZED = ("stage",)
 PASS_W = 0.65
-PASS = "nfet_01v8_lvt"
-KEEPER = (0.42, 0.35)   # nfet W and L (um) of each pass node's keeper
 
 
 def circuit(drive, sizing):
     sizes = sizing["cplxor2_dd"]
     c = Circuit(f"{PREFIX}cplxor2_dd_{drive}", ["A", "A_N", "B", "B_N"], ["X", "X_N"])
     # Q carries A ^ B and QN its complement, each through an nfet pair steered by B
-    c.add("MPASS1", PASS, PASS_W, 0.15, d="Q", g="B_N", s="A")
-    c.add("MPASS2", PASS, PASS_W, 0.15, d="Q", g="B", s="A_N")
-    c.add("MPASS3", PASS, PASS_W, 0.15, d="QN", g="B_N", s="A_N")
-    c.add("MPASS4", PASS, PASS_W, 0.15, d="QN", g="B", s="A")
+    c.add("MPASS1", "nfet_01v8", PASS_W, 0.15, d="Q", g="B_N", s="A")
+    c.add("MPASS2", "nfet_01v8", PASS_W, 0.15, d="Q", g="B", s="A_N")
+    c.add("MPASS3", "nfet_01v8", PASS_W, 0.15, d="QN", g="B_N", s="A_N")
+    c.add("MPASS4", "nfet_01v8", PASS_W, 0.15, d="QN", g="B", s="A")
     restore_pair(c, "MREST", "Q", "QN", sizes)
-    # Each pass node is held low while its partner is high, so a node that a leading rising rail lifts
-    # towards VDD - Vtn stays below the output inverter's threshold until the partner node falls
-    w, l = KEEPER
-    c.add("MKEEP1", "nfet_01v8", w, l, d="Q", g="QN", s="VGND")
-    c.add("MKEEP2", "nfet_01v8", w, l, d="QN", g="Q", s="VGND")
     inverter(c, "X", "QN", "X", sizes["stage"])
     inverter(c, "XN", "Q", "X_N", sizes["stage"])
     c.restored = ["Q", "QN"]
@@ -35,12 +28,14 @@ def circuit(drive, sizing):
 
 def layout(c, backend):
     lay = CellLayout(c.name, 64, backend)
-    # One diffusion Q | A | QN | A_N | Q | keeper | VGND | X stage | VGND | X_N stage | VGND | keeper | QN
-    row(lay, c, "n", 3, ["MPASS1", "MPASS4", "MPASS3", "MPASS2", "MKEEP1", "MNX", "MNXN", "MKEEP2"])
+    # Pass chain A | Q | A_N | QN | A in one diffusion, the restoring pair over it
+    end = row(lay, c, "n", 3, ["MPASS1", "MPASS2", "MPASS3", "MPASS4"])
+    end = max(end, row(lay, c, "p", 5, ["MREST1", "MREST2"]))
+    # Each output pfet shares the poly of the nfet below it
+    outputs = end + GAP
+    row(lay, c, "n", outputs, ["MNX", "MNXN"])
     below = dict(lay.last_chain)
-    # The restoring pair ends on the VPWR column where the output pfets begin, each over its nfet
-    first = below["MNX"].sd_cols[0] - 2 * sum(c.device(n).fingers for n in ("MREST1", "MREST2"))
-    row(lay, c, "p", first, ["MREST1", "MREST2", "MPX", "MPXN"], {"MPX": below["MNX"], "MPXN": below["MNXN"]})
+    row(lay, c, "p", outputs, ["MPX", "MPXN"], {"MPX": below["MNX"], "MPXN": below["MNXN"]})
     for net in ("A", "B_N", "A_N", "B"):
         lay.pin(net)
     for net in ("X", "X_N"):
