@@ -83,9 +83,10 @@ def check_sheets(module, tmp_path, capsys):
     assert "skew_p99_ps" not in sheets["buf_8"].split("## Restore and skew")[1]
     assert "The sizing study has not run" in sheets["fa_dd_1"]
     assert "Only tt and ss were measured" in sheets["fa_sd_1"]
-    assert "fails the skew bound" not in sheets["fa_sd_1"]
-    found = sheets["cplxor2_dd_1"].split("Only tt and ss were measured.")[1]
-    assert found.split("\n\n")[1] == "At ff, -40 C, and at sf, the cell fails the skew bound at min_capacitance."
+    assert "spread study of this cell alone" not in sheets["fa_sd_1"]
+    assert "Only tt and ss were measured" not in sheets["cplxor2_dd_1"]
+    assert ("The signoff rows measure tt and ss only. The spread study of this cell alone at all fifteen points "
+            "(doc/spread-cplxor2.md") in sheets["cplxor2_dd_1"]
     assert "| CO | `(A & B) \\| (A & CI) \\| (B & CI)` |" in sheets["fa_sd_1"]
 
 

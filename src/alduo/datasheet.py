@@ -21,9 +21,13 @@ CORNERS = ("tt", "ss")
 POINT_NS = 0.5
 POINT_FF = 5.0
 SPREAD_COMMAND = "make spread"
-# What runs of make spread found at points that the signoff rows do not cover, by cell
+# What a committed run of the spread study found for a cell whose sheet has no spread summary, by cell; the
+# figures are those of the document named, which the study wrote
 FOUND_ELSEWHERE = {
-    "cplxor2_dd_1": "At ff, -40 C, and at sf, the cell fails the skew bound at min_capacitance.",
+    "cplxor2_dd_1": ("The spread study of this cell alone at all fifteen points (doc/spread-cplxor2.md, 100 "
+                     "instances a point) gave ok_share 0.46 to 0.52 at ff and 0.00 at sf at every temperature, "
+                     "0.98 at tt, -40 and 25 C, and at ss, 100 C, 0.99 at tt, 100 C, and 1.00 at fs and at ss, "
+                     "-40 and 25 C."),
 }
 SPREAD_COLUMNS = ["cell", "corner", "temp_c", "ok_share", "skew_p99_ps"]
 CORNER_PARAMS = ("skew_bound_ps", "restore_window_ns", "restore_level")
@@ -636,11 +640,11 @@ def restore_section(sheet, run, run_commit):
         mean = f"| {k} | mean | {statistics.fmean([s.ok_share for s in mine]):.2f} |"
         lines.append(mean + (f" {statistics.fmean([s.skew_p99_ps for s in mine]):.1f} |" if pairs else ""))
     lines.append("")
-    if sheet.other_corners is None:
+    if sheet.other_corners is None and sheet.cell in FOUND_ELSEWHERE:
+        lines += [f"The signoff rows measure tt and ss only. {FOUND_ELSEWHERE[sheet.cell]}", ""]
+    elif sheet.other_corners is None:
         lines += [f"Only tt and ss were measured. `{SPREAD_COMMAND}` gives ff, sf and fs and the "
                   "temperatures -40, 25 and 100 C.", ""]
-        if sheet.cell in FOUND_ELSEWHERE:
-            lines += [FOUND_ELSEWHERE[sheet.cell], ""]
     else:
         lines += ["From the spread study's summary:", ""]
         lines += ["| corner | temperature (C) | ok_share | skew_p99_ps |", "|---|---|---|---|"]
