@@ -147,7 +147,8 @@ spread figures. `make spread` runs the spread study at every process corner and 
 (`doc/spread.md`, about ten CPU hours; `SPREAD_ARGS="--only ..."` for a reduced set). `make spread-case`
 runs the same study on cplxor2_dd_1 at tt alone, with six seeds (300 instances) and every pin edge inside the
 tt max_transition, and writes `doc/spread-case.md`. Its missed seeds stand in `signoff/pending` as
-`review:seedN:cplxor2_dd_1-tt` rows until the same seeds pass.
+`review:seedN:cplxor2_dd_1-tt` rows until the same seeds pass. `doc/spread-cplxor2.md` holds the study of
+cplxor2_dd_1 alone at all fifteen points; its first line gives the command.
 
 ## Primitives
 
